@@ -1,0 +1,37 @@
+# Tigmo: `make` runs the main job, `make test` runs every test. Both set up .venv first.
+PY311   ?= python3.11
+VENV    := .venv
+PY      := $(VENV)/bin/python
+export PYTHONPATH := $(CURDIR)/src
+NPROC   := $(shell nproc)
+PKGS    := numpy scipy sympy jinja2 pytest klayout matplotlib
+
+.PHONY: all setup tools hand spec test clean
+all: setup tools
+	$(PY) -m tigmo hand
+	$(PY) -m tigmo spec
+
+$(VENV)/.stamp: pyproject.toml
+	@command -v $(PY311) >/dev/null || { echo "error: $(PY311) not found (Python 3.11 required)"; exit 1; }
+	@test -x $(PY) || $(PY311) -m venv $(VENV)
+	@$(PY) -c "import numpy, scipy, sympy, jinja2, pytest, klayout.db, matplotlib" 2>/dev/null || \
+	  $(PY) -m pip install -q --disable-pip-version-check $(PKGS)
+	@touch $@
+
+setup: $(VENV)/.stamp
+
+tools: setup
+	@$(PY) -m tigmo tools
+
+hand: setup
+	$(PY) -m tigmo hand
+
+spec: setup
+	$(PY) -m tigmo spec
+
+# pytest exit code 5 ("no tests collected") is a failure, like any other non-zero code.
+test: setup tools
+	$(PY) -m pytest -q
+
+clean:
+	rm -rf build

@@ -1,0 +1,3 @@
+from tigmo.cli import main
+
+raise SystemExit(main())
