@@ -1,0 +1,57 @@
+"""python -m tigmo <verb> [block] [options]."""
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from tigmo import TigmoError
+
+BUILD = Path(__file__).resolve().parents[2] / "build"
+
+
+def cmd_tools(args) -> None:
+    from tigmo.tools import check_tools, ngspice_version
+    check_tools()
+    print(f"tools: ngspice-{ngspice_version()}, magic, netgen, klayout, openvaf and sky130A present")
+
+
+def cmd_spec(args) -> None:
+    from tigmo.spec import blocks, format_table, load_spec
+    for b in ([args.block] if args.block else blocks()):
+        print(format_table(load_spec(b)))
+
+
+def cmd_hand(args) -> None:
+    from tigmo.hand.report import report
+    from tigmo.pdk import from_env
+    print(report(from_env(), BUILD / "hand"))
+
+
+VERBS = {
+    "tools": (cmd_tools, "check that ngspice 45, magic, netgen, klayout, openvaf and sky130A are present"),
+    "hand": (cmd_hand, "print the hand-analysis report (reference equations, simulated pnp V_EB)"),
+    "spec": (cmd_spec, "print the specification table: figure | brief | limit in force | reason"),
+}
+
+
+def main(argv: list[str] | None = None) -> int:
+    p = argparse.ArgumentParser(prog="python -m tigmo", description="Tigmo: size and sign off SKY130 bias and reference cells.")
+    sub = p.add_subparsers(dest="verb", metavar="verb")
+    for name, (fn, helptext) in VERBS.items():
+        sp = sub.add_parser(name, help=helptext, description=helptext)
+        sp.add_argument("block", nargs="?", help="block name (cgm_bias, bandgap); all if omitted")
+        sp.set_defaults(fn=fn)
+    args = p.parse_args(argv)
+    if not args.verb:
+        p.print_help()
+        return 2
+    try:
+        args.fn(args)
+    except TigmoError as exc:
+        print(f"tigmo {args.verb}: error: {exc}", file=sys.stderr)
+        return 1
+    except KeyboardInterrupt:
+        print(f"tigmo {args.verb}: interrupted", file=sys.stderr)
+        return 130
+    return 0
