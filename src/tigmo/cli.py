@@ -28,10 +28,33 @@ def cmd_hand(args) -> None:
     print(report(from_env(), BUILD / "hand"))
 
 
+def _block_entry(module: str, fn: str):
+    """Verbs implemented per block: tigmo.blocks.<block>.<module>.<fn>(args)."""
+    def run(args) -> None:
+        import importlib
+        from tigmo.spec import blocks
+        names = [args.block] if args.block else blocks()
+        for b in names:
+            if b not in blocks():
+                raise TigmoError(f"unknown block '{b}' (known: {', '.join(blocks())})")
+            try:
+                mod = importlib.import_module(f"tigmo.blocks.{b}.{module}")
+            except ModuleNotFoundError as exc:
+                if exc.name and exc.name.startswith(f"tigmo.blocks.{b}"):
+                    raise TigmoError(f"block '{b}' has no {module} stage yet") from None
+                raise
+            getattr(mod, fn)(args)
+    return run
+
+
 VERBS = {
     "tools": (cmd_tools, "check that ngspice 45, magic, netgen, klayout, openvaf and sky130A are present"),
     "hand": (cmd_hand, "print the hand-analysis report (reference equations, simulated pnp V_EB)"),
     "spec": (cmd_spec, "print the specification table: figure | brief | limit in force | reason"),
+    "size": (_block_entry("size", "main"), "size a block from its spec and the gm/ID tables"),
+    "sim": (_block_entry("check", "sim"), "run a block's benches and write results/JSON"),
+    "check": (_block_entry("check", "main"), "run the benches and print the spec check"),
+    "layout": (_block_entry("layout", "main"), "generate a block's layout from its sizing"),
 }
 
 
@@ -41,6 +64,10 @@ def main(argv: list[str] | None = None) -> int:
     for name, (fn, helptext) in VERBS.items():
         sp = sub.add_parser(name, help=helptext, description=helptext)
         sp.add_argument("block", nargs="?", help="block name (cgm_bias, bandgap); all if omitted")
+        sp.add_argument("--short", action="store_true", help="tt/27C/1.8V plus two extreme corners, 30 MC runs")
+        sp.add_argument("--corners", help="comma-separated corners to run (default: the spec's)")
+        sp.add_argument("--mc", type=int, help="Monte Carlo runs (default 30 short, 300 full)")
+        sp.add_argument("--layout", action="store_true", help="also check the extracted layout")
         sp.set_defaults(fn=fn)
     args = p.parse_args(argv)
     if not args.verb:
