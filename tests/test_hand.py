@@ -69,3 +69,11 @@ def test_vref_of_t_zero_slope_at_t0():  # (7.21)-(7.22): dVref/dT = 0 at T0 with
     assert abs(slope) < 1e-7
     slope_bad = (hand.vref_of_t(300 + h, vbe0, k * 1.1) - hand.vref_of_t(300 - h, vbe0, k * 1.1)) / (2 * h)
     assert abs(slope_bad) > 1e-5
+
+
+def test_pf_loop_gain():  # REF:81; the milestone-1 reason for the pf_gain limit
+    assert hand.pf_loop_gain(4) == pytest.approx(2 / 3)
+    assert hand.pf_loop_gain(1e6) > 0.5  # no ratio brings it under 1/2 in strong inversion
+    assert hand.pf_loop_gain(4, 1e4) == pytest.approx(2 / 3, abs=0.02)  # EKV agrees at strong inversion
+    assert hand.pf_loop_gain(4, 10) == pytest.approx(0.650, abs=0.002)
+    assert hand.pf_loop_gain(2) != pytest.approx(2 / 3, abs=0.01)  # a changed ratio changes it

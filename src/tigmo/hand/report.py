@@ -26,6 +26,8 @@ def report(pdk: Pdk, workdir: Path) -> str:
         f"({(hand.gm_rb(2) - 1) * 100:+.1f} %)")
     add("  EKV (all inversion levels), n = 4: " + ", ".join(
         f"IC {ic:g}: {hand.gm_rb_ekv(4, ic):.3f}" for ic in (0.3, 1, 3, 10, 30)))
+    add(f"  positive-feedback loop gain gm15/((1+gm15 RB) gm14) [REF:81]: square law {hand.pf_loop_gain(4):.3f}; EKV "
+        + ", ".join(f"IC {ic:g}: {hand.pf_loop_gain(4, ic):.3f}" for ic in (0.3, 1, 3, 10, 30)))
     add(f"dVBE at 10:1, 300 K [REF:151]: {hand.delta_vbe(10) * 1e3:.2f} mV, drift {hand.delta_vbe_tc(10) * 1e3:.3f} mV/K [REF:159]")
     add(f"Vref0 = VG0 + (m-1)kT0/q [REF:185] = {hand.vref0():.4f} V (VG0 {hand.VG0} V, m {hand.M_TEMP}, T0 {hand.T0:g} K)")
     sim = pnp_veb(pdk, workdir, ie=PNP_BIAS)
