@@ -1,0 +1,1 @@
+"""Layout generators in klayout.db: primitives, matched arrays, guard rings, router."""

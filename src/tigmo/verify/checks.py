@@ -1,0 +1,205 @@
+"""Tigmo's own layout checks: guard rings (neither DRC deck nor LVS sees a missing tap) and
+symmetry of matched arrangements (group centroids coincide, pattern order as claimed)."""
+from __future__ import annotations
+
+import json
+import math
+import time
+from pathlib import Path
+from typing import Any
+
+import klayout.db as db
+
+from tigmo import TigmoError
+from tigmo.layout.geom import PROP_KEY
+from tigmo.layout.tech import SKY130, Tech
+from tigmo.verify.result import FIRST_N, CheckResult
+
+MAX_CONTACT_GAP_NM = 1000  # largest allowed run of ring without a tap contact
+
+
+def load_claims(path: Path) -> dict[str, Any]:
+    try:
+        return json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as e:
+        raise TigmoError(f"cannot read claims {path}: {e}") from None
+
+
+def _read(gds: Path, top: str) -> tuple[db.Layout, db.Cell]:
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(top):
+        raise TigmoError(f"{gds}: no cell named {top}")
+    return ly, ly.cell(top)
+
+
+def _region(ly: db.Layout, cell: db.Cell, tech: Tech, name: str) -> db.Region:
+    ld, dt = tech.layer(name)
+    idx = ly.find_layer(ld, dt)
+    if idx is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(idx)).merged()
+
+
+def _texts(ly: db.Layout, cell: db.Cell, tech: Tech, names: tuple[str, ...]) -> list[tuple[str, db.Point]]:
+    out = []
+    for name in names:
+        ld, dt = tech.layer(name)
+        idx = ly.find_layer(ld, dt)
+        if idx is None:
+            continue
+        it = cell.begin_shapes_rec(idx)
+        while not it.at_end():
+            s = it.shape()
+            if s.is_text():
+                out.append((s.text_string, it.trans() * s.text_pos))
+            it.next()
+    return out
+
+
+def _closed_around(region: db.Region, inner: db.Box) -> db.Polygon | None:
+    """The polygon of ``region`` that has a hole containing ``inner`` (a closed ring), if any."""
+    want = db.Region(inner)
+    for poly in region.each():
+        for h in range(poly.holes()):
+            hole = db.Polygon(list(poly.each_point_hole(h)))
+            if (want - db.Region(hole)).is_empty():
+                return poly
+    return None
+
+
+def guard_ring_check(gds: Path, top: str, claims: dict[str, Any], tech: Tech = SKY130) -> CheckResult:
+    """Every claimed ring present, closed, contacted all round and tied to its net.
+
+    Per ring: a closed tap+implant band around the claimed region; licons on each of its
+    four sides with no run longer than 1 um without one; li over every licon; a closed met1
+    band with mcons; a label with the ring's net on that met1 band; for n rings, n-well
+    under the whole band.
+    """
+    t0 = time.monotonic()
+    ly, cell = _read(gds, top)
+    tap = _region(ly, cell, tech, "tap")
+    regs = {n: _region(ly, cell, tech, n) for n in ("psdm", "nsdm", "licon", "li", "mcon", "met1", "nwell")}
+    labels = _texts(ly, cell, tech, ("met1.pin", "met1.label"))
+    errors: list[str] = []
+    rings = claims.get("rings", [])
+    if not rings:
+        errors.append("no guard ring claimed")
+    for rc in rings:
+        net, kind = rc["net"], rc["kind"]
+        inner = db.Box(*rc["inner"])
+        tag = f"ring {net} ({kind}+ around {inner})"
+        band = _closed_around(tap & regs["psdm" if kind == "p" else "nsdm"], inner)
+        if band is None:
+            errors.append(f"{tag}: no closed {kind}+ tap band")
+            continue
+        band_r = db.Region(band)
+        lic = regs["licon"] & band_r
+        cuts = [p.bbox() for p in lic.each()]
+        hull = band.bbox()
+        sides = {
+            "bottom": [c for c in cuts if c.top <= inner.bottom],
+            "top": [c for c in cuts if c.bottom >= inner.top],
+            "left": [c for c in cuts if c.right <= inner.left],
+            "right": [c for c in cuts if c.left >= inner.right],
+        }
+        for side, cs in sides.items():
+            if not cs:
+                errors.append(f"{tag}: no contact on the {side} side")
+                continue
+            horiz = side in ("bottom", "top")
+            lo, hi = (inner.left, inner.right) if horiz else (inner.bottom, inner.top)
+            pos = sorted((c.left, c.right) if horiz else (c.bottom, c.top) for c in cs)
+            gaps = [pos[0][0] - lo, hi - pos[-1][1]] + [b[0] - a[1] for a, b in zip(pos, pos[1:])]
+            if max(gaps) > MAX_CONTACT_GAP_NM:
+                errors.append(f"{tag}: {side} side has {max(gaps)} nm without a contact")
+        if not (lic - regs["li"]).is_empty():
+            errors.append(f"{tag}: licon not covered by li")
+        m1 = _closed_around(regs["met1"] & db.Region(hull), inner)
+        if m1 is None:
+            errors.append(f"{tag}: no closed met1 strap")
+        elif (regs["mcon"] & db.Region(m1) & band_r).is_empty():
+            errors.append(f"{tag}: met1 strap not connected to the tap (no mcon)")
+        elif not any(t == net and db.Region(m1).interacting(db.Region(db.Box(p, p).enlarged(1, 1))).count()
+                     for t, p in labels):
+            errors.append(f"{tag}: no '{net}' label on its met1 strap")
+        if kind == "n" and not (band_r - regs["nwell"]).is_empty():
+            errors.append(f"{tag}: n+ band not inside n-well")
+    n = len(errors)
+    return CheckResult("rings", n == 0, n, errors[:FIRST_N], time.monotonic() - t0,
+                       {"rings": len(rings)})
+
+
+def _instances(ly: db.Layout, cell: db.Cell, child: str) -> list[tuple[str, str, db.DPoint]]:
+    """(name, group, centre in um) of every instance of ``child`` anywhere below ``cell``."""
+    out = []
+    if not ly.has_cell(child):
+        return out
+    target = ly.cell(child).cell_index()
+    cb = ly.cell(child).bbox()
+
+    def walk(c: db.Cell, t: db.ICplxTrans) -> None:
+        for inst in c.each_inst():
+            for ti in ([inst.trans] if not inst.is_regular_array() else
+                       [inst.cell_inst.complex_trans(a, b) for a in range(inst.na) for b in range(inst.nb)]):
+                tt = t * db.ICplxTrans(ti)
+                if inst.cell_index == target:
+                    name, group = "", ""
+                    props = dict(ly.properties(inst.prop_id)) if inst.prop_id else {}
+                    for kv in str(props.get(PROP_KEY, "")).split(";"):
+                        k, _, v = kv.partition("=")
+                        if k == "name":
+                            name = v
+                        elif k == "group":
+                            group = v
+                    c_nm = tt * cb.center()
+                    out.append((name, group, db.DPoint(c_nm.x * ly.dbu, c_nm.y * ly.dbu)))
+                else:
+                    walk(ly.cell(inst.cell_index), tt)
+
+    walk(cell, db.ICplxTrans())
+    return out
+
+
+def symmetry_check(gds: Path, top: str, claims: dict[str, Any], tol_um: float = 0.005) -> CheckResult:
+    """Each claimed arrangement: every group's centroid within ``tol_um`` (one grid step) of
+    the others', and the row-by-row order of group letters equal to the claimed pattern."""
+    t0 = time.monotonic()
+    ly, cell = _read(gds, top)
+    errors: list[str] = []
+    details: dict[str, Any] = {}
+    groups = claims.get("groups", [])
+    if not groups:
+        errors.append("no matched group claimed")
+    for gc in groups:
+        insts = _instances(ly, cell, gc["cell"])
+        tag = f"{gc['name']}"
+        if not insts:
+            errors.append(f"{tag}: no instance of {gc['cell']}")
+            continue
+        # pattern: rows bottom to top, columns left to right
+        rows: list[list[tuple[str, str, db.DPoint]]] = []
+        for it in sorted(insts, key=lambda i: (i[2].y, i[2].x)):
+            if rows and abs(rows[-1][0][2].y - it[2].y) < 1e-4:
+                rows[-1].append(it)
+            else:
+                rows.append([it])
+        got = tuple("".join(i[1] or "?" for i in sorted(r, key=lambda i: i[2].x)) for r in rows)
+        want = tuple(gc["pattern"])
+        if got != want:
+            errors.append(f"{tag}: pattern {'/'.join(got)} differs from claimed {'/'.join(want)}")
+        cents: dict[str, tuple[float, float]] = {}
+        for letter in sorted({i[1] for i in insts} - {"D"}):
+            pts = [i[2] for i in insts if i[1] == letter]
+            cents[letter] = (sum(p.x for p in pts) / len(pts), sum(p.y for p in pts) / len(pts))
+        details[tag] = {k: [round(v[0], 4), round(v[1], 4)] for k, v in cents.items()}
+        letters = sorted(cents)
+        for i, a in enumerate(letters):
+            for b2 in letters[i + 1:]:
+                d = math.dist(cents[a], cents[b2])
+                if d > tol_um + 1e-9:
+                    errors.append(f"{tag}: centroid of {a} {cents[a][0]:.4f},{cents[a][1]:.4f} is "
+                                  f"{d * 1000:.1f} nm from {b2} {cents[b2][0]:.4f},{cents[b2][1]:.4f}"
+                                  f" (tolerance {tol_um * 1000:.0f} nm)")
+    n = len(errors)
+    return CheckResult("symmetry", n == 0, n, errors[:FIRST_N], time.monotonic() - t0, details)
