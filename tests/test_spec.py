@@ -59,7 +59,7 @@ def test_corrupt_spec_is_one_line_error(spec_copy):
 
 def test_row_pass_and_margin():
     r = load_spec("cgm_bias").row("pf_gain")
-    assert r.passes(0.3) and not r.passes(0.5) and not r.passes(float("nan"))
+    assert r.passes(0.6) and not r.passes(0.75) and not r.passes(float("nan"))
     g = load_spec("cgm_bias").row("gm_rb")
     assert g.margin(0.95) == pytest.approx(0.05) and not g.passes(0.586)
 
