@@ -47,3 +47,30 @@ def test_mos_rejects_bad_sizes():
         mos("n", 0.30, 0.15)
     with pytest.raises(TigmoError, match="grid"):
         mos("n", 0.421, 0.15)
+
+
+RES_CASES = [(0.5, 2.0), (1.0, 10.0)]  # generic res_xhigh_po widths (not the kit's fixed ones)
+
+
+@pytest.mark.parametrize("w,l", RES_CASES)
+def test_res_xhigh_clean(pdk, w, l):
+    b = cells.res_cell(w, l)
+    s = signoff(b, BUILD / b.name, pdk)
+    assert_clean(s)
+    text = Path(s.results["extract"].details["netlist"]).read_text()
+    assert f"sky130_fd_pr__res_xhigh_po w={w:g} l={l:g}" in text
+
+
+def test_res_fixed_width_claims_kit_variant(pdk):
+    b = cells.res_cell(0.35, 1.0)
+    assert "sky130_fd_pr__res_xhigh_po_0p35 L=1" in b.netlist()
+    s = signoff(b, BUILD / b.name, pdk)
+    assert_clean(s)
+
+
+def test_pnp_unit_recognised(pdk):
+    b = cells.pnp_cell()
+    s = signoff(b, BUILD / b.name, pdk)
+    assert_clean(s)
+    assert s.results["extract"].details["devices"] == {"sky130_fd_pr__pnp_05v5_W3p40L3p40": 1}
+    assert s.results["rings"].details["rings"] == 2

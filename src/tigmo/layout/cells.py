@@ -9,6 +9,7 @@ from tigmo.layout.mos import mos
 from tigmo.layout.tech import SKY130, Tech
 
 RING_GAP = 200  # nm between a content's outline (implants, well included) and its ring
+RES_RING_GAP = 450  # resistor implants to ring: poly stays >= 0.525 um from any tap
 
 
 def content_box(b: Block) -> db.Box:
@@ -32,6 +33,38 @@ def mos_cell(kind: str, w: float, l: float, nf: int = 1, name: str | None = None
     inner = content_box(top).enlarged(RING_GAP, RING_GAP)
     guard_ring(top, inner, "p" if kind == "n" else "n", "B")
     for net in ("D", "G", "S"):
+        p = top.ports[net][0]
+        top.label(net, p.layer, p.box)
+    return top
+
+
+def res_cell(w: float, l: float, name: str | None = None, tech: Tech = SKY130) -> Block:
+    """One res_xhigh_po segment inside a p+ guard ring that ties its substrate pin.
+
+    Args as :func:`tigmo.layout.res.res_xhigh`. Pins R0 R1 B.
+    """
+    from tigmo.layout.res import res_xhigh
+
+    name = name or f"rxh_w{round(w*1000)}_l{round(l*1000)}"
+    top = new_block(name, ["R0", "R1", "B"], tech=tech)
+    seg = res_xhigh(w, l, name=f"{name}_seg", layout=top.layout, tech=tech)
+    top.place(seg, 0, 0, "R", {"R0": "R0", "R1": "R1", "B": "B"})
+    inner = content_box(top).enlarged(RES_RING_GAP, RES_RING_GAP)
+    guard_ring(top, inner, "p", "B")
+    for net in ("R0", "R1"):
+        p = top.ports[net][0]
+        top.label(net, p.layer, p.box)
+    return top
+
+
+def pnp_cell(name: str = "pnp1", tech: Tech = SKY130) -> Block:
+    """One W3p40L3p40 PNP unit with its rings, nets labelled. Pins C B E."""
+    from tigmo.layout.pnp import pnp_unit
+
+    top = new_block(name, ["C", "B", "E"], tech=tech)
+    unit = pnp_unit(name=f"{name}_unit", layout=top.layout, tech=tech)
+    top.place(unit, 0, 0, "Q", {"C": "C", "B": "B", "E": "E"})
+    for net in ("C", "B", "E"):
         p = top.ports[net][0]
         top.label(net, p.layer, p.box)
     return top

@@ -69,7 +69,7 @@ def guard_ring(b: Block, inner: db.Box, kind: str, net: str, width: int = RING_W
         inner_span = db.Box(inner.left, bx.bottom, inner.right, bx.top) if i < 2 else \
             db.Box(bx.left, inner.bottom, bx.right, inner.top)
         ex, ey = (along, across) if i < 2 else (across, along)
-        n += cut_row(b, "licon", inner_span, 170, r("licon.space"), ex, ey)
+        n += cut_row(b, "licon", inner_span, 170, r("licon.space"), ex, ey)[0]
         cut_row(b, "mcon", inner_span, 170, r("mcon.space"), ex, ey)
     if n == 0:
         raise TigmoError(f"guard ring {net}: no contact fits (inner box too small)")

@@ -138,7 +138,7 @@ _RULES: dict[str, int] = {
     "pnp.emitter_w3p40": 3400,
     "pnp.emitter_base_space": 400,
     "pnp.ring_w": 290,
-    "pnp.collector_nwell_space": 300,
+    "pnp.collector_nwell_space": 490,  # nwells of abutting units 1.27 apart
 }
 
 

@@ -50,16 +50,18 @@ def via_stack(b: Block, cx: int, cy: int, lo: str, hi: str) -> dict[str, db.Box]
 
 
 def cut_row(b: Block, cut: str, box: db.Box, size: int, space: int, enc_x: int = 0,
-            enc_y: int = 0) -> int:
+            enc_y: int = 0) -> tuple[int, db.Box]:
     """Fill ``box`` (shrunk by ``enc_x``/``enc_y``) with a centred grid of square cuts.
 
-    Returns the number of cuts drawn (0 if none fits: callers treat that as an error).
+    Returns the number of cuts drawn (0 if none fits: callers treat that as an error) and
+    their bounding box.
     """
     x0, x1 = box.left + enc_x, box.right - enc_x
     y0, y1 = box.bottom + enc_y, box.top - enc_y
     nx, ny = fits(x1 - x0, size, space), fits(y1 - y0, size, space)
     g = b.tech.rule("grid")
+    bb = db.Box()
     for x in centred(x0, x1, nx, size, size + space, g):
         for y in centred(y0, y1, ny, size, size + space, g):
-            b.rect(cut, x, y, x + size, y + size)
-    return nx * ny
+            bb += b.rect(cut, x, y, x + size, y + size)
+    return nx * ny, bb

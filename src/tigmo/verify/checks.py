@@ -41,20 +41,24 @@ def _region(ly: db.Layout, cell: db.Cell, tech: Tech, name: str) -> db.Region:
     return db.Region(cell.begin_shapes_rec(idx)).merged()
 
 
-def _texts(ly: db.Layout, cell: db.Cell, tech: Tech, names: tuple[str, ...]) -> list[tuple[str, db.Point]]:
-    out = []
-    for name in names:
-        ld, dt = tech.layer(name)
-        idx = ly.find_layer(ld, dt)
-        if idx is None:
-            continue
-        it = cell.begin_shapes_rec(idx)
-        while not it.at_end():
-            s = it.shape()
-            if s.is_text():
-                out.append((s.text_string, it.trans() * s.text_pos))
-            it.next()
-    return out
+_METAL_STACK = ("li", "mcon", "met1", "via", "met2", "via2", "met3")
+
+
+def _connectivity(ly: db.Layout, cell: db.Cell, tech: Tech) -> tuple[db.LayoutToNetlist, dict]:
+    """Net extraction over li..met3 with the pin/label texts naming the nets (flat cell)."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
+    layers = {}
+    for name in _METAL_STACK:
+        layers[name] = l2n.make_polygon_layer(ly.layer(*tech.layer(name)), name)
+        l2n.connect(layers[name])
+    for a, b2 in zip(_METAL_STACK, _METAL_STACK[1:]):
+        l2n.connect(layers[a], layers[b2])
+    for m in ("li", "met1", "met2", "met3"):
+        for kind in (".pin", ".label"):
+            t = l2n.make_text_layer(ly.layer(*tech.layer(m + kind)), m + kind)
+            l2n.connect(layers[m], t)
+    l2n.extract_netlist()
+    return l2n, layers
 
 
 def _closed_around(region: db.Region, inner: db.Box) -> db.Polygon | None:
@@ -78,10 +82,12 @@ def guard_ring_check(gds: Path, top: str, claims: dict[str, Any], tech: Tech = S
     """
     t0 = time.monotonic()
     ly, cell = _read(gds, top)
+    cell.flatten(-1, True)
+    l2n, conn = _connectivity(ly, cell, tech)
     tap = _region(ly, cell, tech, "tap")
     regs = {n: _region(ly, cell, tech, n) for n in ("psdm", "nsdm", "licon", "li", "mcon", "met1", "nwell")}
-    labels = _texts(ly, cell, tech, ("met1.pin", "met1.label"))
     errors: list[str] = []
+    seen: list[str] = []
     rings = claims.get("rings", [])
     if not rings:
         errors.append("no guard ring claimed")
@@ -115,19 +121,24 @@ def guard_ring_check(gds: Path, top: str, claims: dict[str, Any], tech: Tech = S
                 errors.append(f"{tag}: {side} side has {max(gaps)} nm without a contact")
         if not (lic - regs["li"]).is_empty():
             errors.append(f"{tag}: licon not covered by li")
-        m1 = _closed_around(regs["met1"] & db.Region(hull), inner)
+        m1 = _closed_around(regs["met1"], inner)
+        strap = regs["mcon"] & db.Region(m1) & band_r if m1 is not None else db.Region()
         if m1 is None:
             errors.append(f"{tag}: no closed met1 strap")
-        elif (regs["mcon"] & db.Region(m1) & band_r).is_empty():
+        elif strap.is_empty():
             errors.append(f"{tag}: met1 strap not connected to the tap (no mcon)")
-        elif not any(t == net and db.Region(m1).interacting(db.Region(db.Box(p, p).enlarged(1, 1))).count()
-                     for t, p in labels):
-            errors.append(f"{tag}: no '{net}' label on its met1 strap")
+        else:
+            c = next(strap.each()).bbox().center()
+            found = l2n.probe_net(conn["met1"], db.DPoint(c.x * ly.dbu, c.y * ly.dbu))
+            got = found.expanded_name() if found is not None else "(none)"
+            seen.append(f"{net}:{got}")
+            if net not in got.split(","):
+                errors.append(f"{tag}: strap is on net '{got}', not '{net}'")
         if kind == "n" and not (band_r - regs["nwell"]).is_empty():
             errors.append(f"{tag}: n+ band not inside n-well")
     n = len(errors)
     return CheckResult("rings", n == 0, n, errors[:FIRST_N], time.monotonic() - t0,
-                       {"rings": len(rings)})
+                       {"rings": len(rings), "strap_nets": seen})
 
 
 def _instances(ly: db.Layout, cell: db.Cell, child: str) -> list[tuple[str, str, db.DPoint]]:

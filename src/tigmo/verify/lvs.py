@@ -76,8 +76,11 @@ def netgen_lvs(layout_spice: Path, schematic_spice: Path, top: str, workdir: Pat
     if not unique:
         errors.append(f"final result: {final}")
     if prop_err:
-        errors += [l.strip() for l in report.splitlines() if "property" in l.lower()
-                   and ("mismatch" in l.lower() or "error" in l.lower())][:FIRST_N]
+        lines = report.splitlines()
+        errors += [f"property error: {a.strip()} {b.strip()}" for a, b in zip(lines, lines[1:])
+                   if " vs. " in a and "circuit1:" in b][:FIRST_N]
+        if not errors:
+            errors.append("property errors were found")
     if pin_fail:
         errors.append("top level cell failed pin matching")
     badnets = badelems = 0
