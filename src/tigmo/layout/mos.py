@@ -17,6 +17,7 @@ from tigmo.pdk import NFET, PFET
 import klayout.db as db
 
 SD_STRIP_W = 290  # met1 S/D strip: 60 nm round the mcon in x, 70 round a via
+VIA_PAD_HALF = 185  # half the met2 pad of a via stack (tigmo.layout.via) landing on a bar
 
 
 def mos(kind: str, w: float, l: float, nf: int = 1, name: str | None = None,
@@ -73,10 +74,20 @@ def mos(kind: str, w: float, l: float, nf: int = 1, name: str | None = None,
         m1_y0 -= tech.snap_up(short / 2)
         m1_y1 += tech.snap_up(short / 2)
     cols = [ext + j * pitch - gs - cs // 2 for j in range(nf + 1)]  # centres (x)
-    if (cs // 2) * 2 != cs:
-        raise TigmoError("licon size must be even in nm")
-    # Source bar below: the drain strips stop at m1_y0, so the bar sits a spacing lower.
-    sb_y1 = m1_y0 - r("m1.space")
+    src, drn = cols[0::2], cols[1::2]
+    hw = SD_STRIP_W // 2
+    # Drain bar on met2 across the middle of the strips.
+    vs = r("via.size")
+    vy = ((m1_y0 + m1_y1) // 2 // g) * g - vs // 2
+    vy = max(vy, m1_y0 + r("m1.via_enc_dir"))
+    if vy + vs + r("m1.via_enc_dir") > m1_y1:
+        raise TigmoError(f"{name}: drain strip too short for a via (w={w})")
+    e2, ex = r("m2.via_enc") + 25, r("m2.via_enc_dir")
+    d_y0, d_y1 = vy - e2, vy + vs + e2
+    # Source bar below: a spacing under the drain strips, and low enough that a via stack's
+    # met2 pad (VIA_PAD_HALF) on it clears the drain bar.
+    sb_y1 = min(m1_y0 - r("m1.space"), d_y0 - r("m2.space") - VIA_PAD_HALF + SD_STRIP_W // 2)
+    sb_y1 = (sb_y1 // g) * g
     sb_y0 = sb_y1 - SD_STRIP_W
     for j, cx in enumerate(cols):
         for y in lic_y:
@@ -84,30 +95,19 @@ def mos(kind: str, w: float, l: float, nf: int = 1, name: str | None = None,
         b.rect("li", cx - cs // 2, li_y0, cx + cs // 2, li_y1)
         for y in mc_y:
             b.rect("mcon", cx - mc // 2, y, cx + mc // 2, y + mc)
-        hw = SD_STRIP_W // 2
         y0 = sb_y0 if j % 2 == 0 else m1_y0
         b.rect("met1", cx - hw, y0, cx + hw, m1_y1)
-    src, drn = cols[0::2], cols[1::2]
-    hw = SD_STRIP_W // 2
     sbar = b.rect("met1", src[0] - hw, sb_y0, src[-1] + hw, sb_y1)
-    b.port("S", "met1", sbar)
-
-    # Drain bar on met2 across the middle of the strips.
-    vs = r("via.size")
-    vy = ((m1_y0 + m1_y1) // 2 // g) * g - vs // 2
-    vy = max(vy, m1_y0 + r("m1.via_enc_dir"))
-    if vy + vs + r("m1.via_enc_dir") > m1_y1:
-        raise TigmoError(f"{name}: drain strip too short for a via (w={w})")
+    b.port("S", "met1", sbar, label=False)
     for cx in drn:
         b.rect("via", cx - vs // 2, vy, cx + vs // 2, vy + vs)
-    e2 = r("m2.via_enc")
-    ex = r("m2.via_enc_dir")
-    dbar = b.rect("met2", drn[0] - vs // 2 - ex, vy - e2 - 25, drn[-1] + vs // 2 + ex, vy + vs + e2 + 25)
-    b.port("D", "met2", dbar)
+    dbar = b.rect("met2", drn[0] - vs // 2 - ex, d_y0, drn[-1] + vs // 2 + ex, d_y1)
+    b.port("D", "met2", dbar, label=False)
 
     # --- gates: fingers, poly bar with licons, npc, li bar, mcons, met1 bar ----------------
     pc_space = r("licon.poly_pdiff_space") if kind == "p" else r("licon.poly_diff_space")
-    lic_y0 = max(W + pc_space, m1_y1 + r("m1.space") + r("m1.mcon_enc_dir"))
+    lic_y0 = max(W + pc_space, m1_y1 + r("m1.space") + r("m1.mcon_enc_dir"),
+                 d_y1 + r("m2.space") + VIA_PAD_HALF - cs // 2)
     lic_y0 = tech.snap_up(lic_y0)
     pe = r("licon.poly_enc_dir")
     bar_y0, bar_y1 = lic_y0 - pe, lic_y0 + cs + pe
@@ -131,7 +131,7 @@ def mos(kind: str, w: float, l: float, nf: int = 1, name: str | None = None,
     me = r("m1.mcon_enc_dir")
     gbar = b.rect("met1", centres[0] - mc // 2 - me, lic_y0 - me, centres[-1] + mc // 2 + me,
                   lic_y0 + mc + me)
-    b.port("G", "met1", gbar)
+    b.port("G", "met1", gbar, label=False)
 
     model = NFET if kind == "n" else PFET
     b.devices = [Device(f"M{i}", model, ("D" if i % 2 == 0 else "S", "G",

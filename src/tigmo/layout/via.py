@@ -20,8 +20,8 @@ def _half_pad(b: Block, layer: str) -> tuple[int, int]:
     r = b.tech.rule
     if layer == "li":  # under one mcon: li area rule sets the length
         return 85, b.tech.snap_up(r("li.area") / 170 / 2) + 5  # 170 x 340
-    if layer == "met1":  # mcon below (30/60) and via above (55/85); area 0.083
-        return 130, 160
+    if layer == "met1":  # mcon below (30/60 -> 75/45) and via above (55/85); area 0.083
+        return 160, 130  # 320 x 260: fits inside a 290 nm tall horizontal met1 bar
     if layer == "met2":  # via below (55/85) and via2 above (40/85); area 0.0676
         return 185, 185
     if layer == "met3":  # via2 below (65); area 0.24
@@ -65,3 +65,14 @@ def cut_row(b: Block, cut: str, box: db.Box, size: int, space: int, enc_x: int =
         for y in centred(y0, y1, ny, size, size + space, g):
             bb += b.rect(cut, x, y, x + size, y + size)
     return nx * ny, bb
+
+
+def wire(b: Block, layer: str, x0: int, y0: int, x1: int, y1: int, width: int) -> db.Box:
+    """A straight horizontal or vertical wire of ``width`` from (x0, y0) to (x1, y1), with
+    square ends extended by half the width (so wires meeting at a corner overlap)."""
+    if x0 != x1 and y0 != y1:
+        raise TigmoError(f"wire on {layer} must be horizontal or vertical: ({x0},{y0})-({x1},{y1})")
+    h = width // 2
+    if h * 2 != width or h % b.tech.rule("grid"):
+        raise TigmoError(f"wire width {width} nm must be a multiple of 10 nm")
+    return b.rect(layer, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)

@@ -62,23 +62,29 @@ def _connectivity(ly: db.Layout, cell: db.Cell, tech: Tech) -> tuple[db.LayoutTo
 
 
 def _closed_around(region: db.Region, inner: db.Box) -> db.Polygon | None:
-    """The polygon of ``region`` that has a hole containing ``inner`` (a closed ring), if any."""
+    """The polygon of ``region`` that closes round ``inner``: one of its holes holds the
+    centre of ``inner`` and its outer hull covers all of ``inner`` (things attached to the
+    ring may reach inside). The one with the smallest such hole is returned, or None."""
     want = db.Region(inner)
+    c = inner.center()
+    best, best_area = None, None
     for poly in region.each():
+        if not (want - db.Region(db.Polygon(list(poly.each_point_hull())))).is_empty():
+            continue
         for h in range(poly.holes()):
             hole = db.Polygon(list(poly.each_point_hole(h)))
-            if (want - db.Region(hole)).is_empty():
-                return poly
-    return None
+            if hole.inside(c) and (best_area is None or hole.area() < best_area):
+                best, best_area = poly, hole.area()
+    return best
 
 
 def guard_ring_check(gds: Path, top: str, claims: dict[str, Any], tech: Tech = SKY130) -> CheckResult:
     """Every claimed ring present, closed, contacted all round and tied to its net.
 
     Per ring: a closed tap+implant band around the claimed region; licons on each of its
-    four sides with no run longer than 1 um without one; li over every licon; a closed met1
-    band with mcons; a label with the ring's net on that met1 band; for n rings, n-well
-    under the whole band.
+    four sides with no run longer than 1 um without one; li over every licon; met1 over the
+    whole band with mcons on it; the strap's net (by connectivity over li..met3 and the
+    pin/label texts) named as claimed; for n rings, n-well under the whole band.
     """
     t0 = time.monotonic()
     ly, cell = _read(gds, top)
@@ -121,10 +127,10 @@ def guard_ring_check(gds: Path, top: str, claims: dict[str, Any], tech: Tech = S
                 errors.append(f"{tag}: {side} side has {max(gaps)} nm without a contact")
         if not (lic - regs["li"]).is_empty():
             errors.append(f"{tag}: licon not covered by li")
-        m1 = _closed_around(regs["met1"], inner)
-        strap = regs["mcon"] & db.Region(m1) & band_r if m1 is not None else db.Region()
-        if m1 is None:
-            errors.append(f"{tag}: no closed met1 strap")
+        bare = band_r - regs["met1"]
+        strap = regs["mcon"] & band_r
+        if not bare.is_empty():
+            errors.append(f"{tag}: met1 strap does not cover the band (open at {bare.bbox()})")
         elif strap.is_empty():
             errors.append(f"{tag}: met1 strap not connected to the tap (no mcon)")
         else:
