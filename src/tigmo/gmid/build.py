@@ -1,0 +1,240 @@
+"""Build gm/ID tables: one batch ngspice process per (device, corner), all in parallel.
+
+A table holds, for one device and corner, every saved operating-point quantity on the grid
+(temp, wf, L, VSB, VDS, VGS), as magnitudes (a PMOS is stored in the NMOS sign convention).
+It is written to build/gmid/<device>-<corner>.npz with a JSON twin carrying the metadata;
+both are written to a temporary name first and renamed, so a failed build leaves nothing.
+"""
+from __future__ import annotations
+
+import hashlib
+import json
+import os
+import shutil
+import tempfile
+import time
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+import numpy as np
+
+from tigmo import TigmoError
+from tigmo.pdk import CORNERS, NFET, PFET, TEMPS_C, Pdk
+from tigmo.spice.run import SimError, render, run_many
+
+DEVICES = {"nfet": NFET, "pfet": PFET}
+POLARITY = {"nfet": +1, "pfet": -1}
+TEMPLATE = (Path(__file__).parent / "sweep.spice.j2").read_text()
+DEFAULT_DIR = Path("build") / "gmid"
+
+
+@dataclass(frozen=True)
+class Grid:
+    """The sweep grid. Widths are finger widths (um): a device is m fingers of one wf, never a
+    scaled width, because sky130's W-binned models do not scale with W (see README)."""
+
+    temps: tuple[float, ...] = TEMPS_C
+    wf: tuple[float, ...] = (0.5, 1.5, 4.0)
+    # log-spaced, denser where Vth moves fast with L, with a point just below the short-L bin
+    # edges 0.18, 0.25 and 0.5 um so that interpolation stays inside one model bin
+    l: tuple[float, ...] = (0.15, 0.16, 0.17, 0.179, 0.18, 0.19, 0.2, 0.215, 0.23, 0.249, 0.25,
+                            0.275, 0.3, 0.33, 0.365, 0.4, 0.44, 0.499, 0.5, 0.6, 0.75, 0.9, 1.0,
+                            1.2, 1.5, 1.8, 2.2, 2.7, 3.3, 4.0, 5.0, 6.3, 8.0, 10.0, 12.6, 16.0, 20.0)
+    vsb: tuple[float, ...] = (0.0, 0.4, 0.8, 1.2)
+    vds: tuple[float, ...] = (0.1, 0.15, 0.2, 0.3, 0.45, 0.7, 1.1, 1.8)
+    vgs_max: float = 1.8
+    vgs_step: float = 0.01
+
+    @property
+    def vgs(self) -> np.ndarray:
+        n = round(self.vgs_max / self.vgs_step) + 1
+        return np.linspace(0.0, self.vgs_max, n)
+
+    def as_dict(self) -> dict:
+        return {k: list(v) if isinstance(v, tuple) else v for k, v in self.__dict__.items()}
+
+
+# The bias cells need NMOS with body bias and PMOS at VSB = 0 only.
+GRIDS = {"nfet": Grid(), "pfet": Grid(vsb=(0.0,))}
+
+
+def grid_for(device: str, grid: Grid | None = None) -> Grid:
+    return grid if grid is not None else GRIDS[device]
+
+
+# BSIM4 operating-point names saved per instance, and the sign that makes them magnitudes.
+QUANTITIES = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd")
+
+
+def deck(device: str, corner: str, grid: Grid, pdk: Pdk) -> str:
+    """The sweep deck for one (device, corner)."""
+    devices = [{"name": f"{a}_{b}", "w": w, "l": l}
+               for a, w in enumerate(grid.wf) for b, l in enumerate(grid.l)]
+    return render(TEMPLATE, device=DEVICES[device], corner=corner, pol=POLARITY[device],
+                  model_lib=pdk.model_lib, vds=grid.vds, vsb=grid.vsb, devices=devices,
+                  quantities=QUANTITIES, temps=grid.temps, vgs_max=grid.vgs_max,
+                  vgs_step=grid.vgs_step)
+
+
+def read_raw(path: Path) -> dict[str, np.ndarray]:
+    """Read an ngspice binary raw file (real data) into {vector name: array}."""
+    data = path.read_bytes()
+    head, sep, body = data.partition(b"Binary:\n")
+    if not sep:
+        raise SimError(f"{path.name}: not a binary raw file")
+    lines = head.decode("latin-1").splitlines()
+    nvar = npts = 0
+    names: list[str] = []
+    for i, line in enumerate(lines):
+        if line.startswith("No. Variables:"):
+            nvar = int(line.split(":")[1])
+        elif line.startswith("No. Points:"):
+            npts = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            names = [l.split()[1] for l in lines[i + 1:i + 1 + nvar]]
+    arr = np.frombuffer(body, dtype="<f8", count=nvar * npts).reshape(npts, nvar)
+    # ngspice wraps some device quantities as i(@m...[id]) or v(@m...[vth]); drop the wrapper
+    names = [n[2:-1] if n[:2] in ("i(", "v(") and n.endswith(")") else n for n in names]
+    return {n.lower(): arr[:, i] for i, n in enumerate(names)}
+
+
+def collect(device: str, grid: Grid, workdir: Path) -> dict[str, np.ndarray]:
+    """Gather the raw files of one run into arrays shaped (temp, wf, L, VSB, VDS, VGS)."""
+    shape = (len(grid.temps), len(grid.wf), len(grid.l), len(grid.vsb), len(grid.vds), len(grid.vgs))
+    out = {q: np.empty(shape) for q in QUANTITIES}
+    name = DEVICES[device]
+    for t, j, k in np.ndindex(*shape[:1], *shape[3:5]):
+        raw = f"t{t}_b{j}_d{k}.raw"
+        vecs = read_raw(workdir / raw)
+        for a, b in np.ndindex(*shape[1:3]):
+            inst = f"@m.x{a}_{b}.m{name}"
+            for q in QUANTITIES:
+                v = vecs.get(f"{inst}[{q}]")
+                if v is None or len(v) != shape[-1]:
+                    raise SimError(f"{device}: vector {inst}[{q}] missing in {raw}")
+                out[q][t, a, b, j, k] = v
+    for q in out:  # magnitudes: PMOS id, vth and the off-diagonal caps cgs, cgd are negative
+        out[q] = np.abs(out[q])
+    bad = [q for q, v in out.items() if not np.all(np.isfinite(v))]
+    if bad:
+        raise SimError(f"{device}: non-finite values in {', '.join(bad)}")
+    return out
+
+
+@lru_cache(maxsize=None)
+def _models_hash(root: Path) -> str:
+    return Pdk(root=root).models_hash()
+
+
+@lru_cache(maxsize=None)
+def _ngspice_version() -> str:
+    from tigmo.tools import ngspice_version
+    return ngspice_version()
+
+
+def table_key(device: str, corner: str, grid: Grid, pdk: Pdk) -> str:
+    """Content hash of everything a table depends on: models, grid, deck, ngspice version."""
+    h = hashlib.sha256()
+    for part in (device, corner, json.dumps(grid.as_dict(), sort_keys=True), TEMPLATE,
+                 _models_hash(pdk.root), _ngspice_version()):
+        h.update(part.encode())
+    return h.hexdigest()[:16]
+
+
+def paths(device: str, corner: str, outdir: Path) -> tuple[Path, Path]:
+    return outdir / f"{device}-{corner}.npz", outdir / f"{device}-{corner}.json"
+
+
+def check_name(device: str, corner: str) -> None:
+    if device not in DEVICES:
+        raise TigmoError(f"unknown device '{device}' (known: {', '.join(DEVICES)})")
+    if corner not in CORNERS:
+        raise TigmoError(f"unknown corner '{corner}' (known: {', '.join(CORNERS)})")
+
+
+def is_current(device: str, corner: str, grid: Grid, pdk: Pdk, outdir: Path) -> bool:
+    npz, js = paths(device, corner, outdir)
+    if not (npz.is_file() and js.is_file()):
+        return False
+    return json.loads(js.read_text()).get("key") == table_key(device, corner, grid, pdk)
+
+
+def _atomic_write(path: Path, write) -> None:
+    fd, tmp = tempfile.mkstemp(dir=path.parent, prefix=path.name + ".", suffix=".tmp")
+    os.close(fd)
+    try:
+        write(tmp)
+        os.replace(tmp, path)
+    except BaseException:
+        Path(tmp).unlink(missing_ok=True)
+        raise
+
+
+def save(device: str, corner: str, grid: Grid, pdk: Pdk, data: dict, outdir: Path) -> None:
+    """Write the .npz, then its .json (the JSON is what marks a table complete and current)."""
+    outdir.mkdir(parents=True, exist_ok=True)
+    npz, js = paths(device, corner, outdir)
+    js.unlink(missing_ok=True)  # a stale JSON must never vouch for a new, half-written npz
+    meta = {
+        "device": device, "model": DEVICES[device], "corner": corner, "grid": grid.as_dict(),
+        "quantities": list(QUANTITIES), "sign": "magnitudes (PMOS in NMOS convention)",
+        "model_lib": str(pdk.model_lib), "models_hash": _models_hash(pdk.root),
+        "ngspice": _ngspice_version(), "key": table_key(device, corner, grid, pdk),
+        "dtype": "float32", "built": time.strftime("%Y-%m-%d %H:%M:%S"),
+    }
+
+    def write_npz(tmp):
+        with open(tmp, "wb") as f:
+            np.savez(f, **{q: v.astype(np.float32) for q, v in data.items()})
+
+    _atomic_write(npz, write_npz)
+    _atomic_write(js, lambda tmp: Path(tmp).write_text(json.dumps(meta, indent=1)))
+
+
+def build(pairs, pdk: Pdk, grid: Grid | None = None, outdir: Path = DEFAULT_DIR, force: bool = False,
+          workers: int | None = None, progress=print) -> list[tuple[str, str]]:
+    """Build the (device, corner) tables that are missing or stale; return those built.
+
+    Raises TigmoError naming the first (device, corner) that failed; tables of the other pairs
+    that succeeded are kept (each is complete on its own).
+    """
+    pairs = list(pairs)
+    for d, c in pairs:
+        check_name(d, c)
+    outdir = Path(outdir)
+    todo = [(d, c) for d, c in pairs
+            if force or not is_current(d, c, grid_for(d, grid), pdk, outdir)]
+    if not todo:
+        return []
+    runroot = outdir / "run"
+    jobs = []
+    for d, c in todo:
+        wd = runroot / f"{d}-{c}"
+        shutil.rmtree(wd, ignore_errors=True)
+        jobs.append((deck(d, c, grid_for(d, grid), pdk), wd, f"{d}-{c}"))
+    t0 = time.monotonic()
+    done = [0]
+
+    def report(name, res):
+        done[0] += 1
+        state = "FAILED" if isinstance(res, Exception) else "ok"
+        if progress:
+            progress(f"gmid: [{done[0]}/{len(jobs)}] {name} {state} ({time.monotonic() - t0:.1f} s)")
+
+    results = run_many(jobs, pdk, workers=workers, progress=report)
+    errors = []
+    for (d, c), (_, wd, _), res in zip(todo, jobs, results):
+        if isinstance(res, Exception):
+            errors.append(res)
+            continue
+        try:
+            data = collect(d, grid_for(d, grid), wd)
+        except SimError as exc:
+            errors.append(exc)
+            continue
+        save(d, c, grid_for(d, grid), pdk, data, outdir)
+        shutil.rmtree(wd, ignore_errors=True)
+    if errors:
+        raise TigmoError(f"gm/ID table build failed: {errors[0]}")
+    return todo
