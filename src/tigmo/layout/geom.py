@@ -193,7 +193,7 @@ class Block:
         return gds, sp
 
 
-def new_block(name: str, pins: Iterable[str], layout: db.Layout | None = None,
+def new_block(name: str, pins: Iterable[str] = (), layout: db.Layout | None = None,
               tech: Tech = SKY130) -> Block:
     """A fresh empty block in ``layout`` (a new 1 nm-dbu layout if None)."""
     if layout is None:
