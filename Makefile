@@ -35,3 +35,12 @@ test: setup tools
 
 clean:
 	rm -rf build
+
+# Layout generators and their sign-off (KLayout + Magic DRC, extraction, netgen LVS, rings,
+# symmetry). `make drc` signs off the standard set into build/layout; NAMES="pnp_1x8" picks some.
+.PHONY: layout-test drc
+layout-test: setup tools
+	$(PY) -m pytest -q -m layout tests/test_layout_primitives.py tests/test_layout_arrays.py tests/test_verify_faults.py tests/test_verify_checks.py
+
+drc: setup tools
+	$(PY) -m tigmo.verify $(NAMES)
