@@ -19,7 +19,7 @@ from tigmo.layout.cells import RING_GAP, content_box
 from tigmo.layout.geom import Block, GroupClaim, new_block
 from tigmo.layout.guard_ring import RING_W, guard_ring
 from tigmo.layout.mos import mos
-from tigmo.layout.router import (SPINE_PITCH, TRACK_MARGIN, Pin, channel_height, route)
+from tigmo.layout.router import SPINE_PITCH, Pin, channel_height, route
 from tigmo.layout.tech import SKY130, Tech
 
 SLOT = 800  # routing slot pitch inside a unit (met3 vertical + pads + spacing)

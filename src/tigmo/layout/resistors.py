@@ -8,7 +8,7 @@ substrate net. The channel router draws the links; a p+ guard ring surrounds the
 """
 from __future__ import annotations
 
-from typing import Mapping, Sequence
+from typing import Mapping
 
 import klayout.db as db
 

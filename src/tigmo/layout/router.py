@@ -22,7 +22,7 @@ import klayout.db as db
 
 from tigmo import TigmoError
 from tigmo.layout.geom import Block
-from tigmo.layout.via import METALS, _half_pad, wire
+from tigmo.layout.via import METALS, pad_half
 
 TRACK_W = 300  # met2 track width
 TRACK_PITCH = 520  # met2 track pitch: a 370 nm via2 pad and a 140 nm space
@@ -69,7 +69,7 @@ def _shapes_stack(b: Block, x: int, y: int, lo: str, hi: str) -> list[tuple[str,
     out = []
     i0, i1 = METALS.index(lo), METALS.index(hi)
     for layer in METALS[i0:i1 + 1]:
-        hx, hy = _half_pad(b, layer)
+        hx, hy = pad_half(b, layer)
         out.append((layer, db.Box(x - hx, y - hy, x + hx, y + hy)))
     cuts = {"li": ("mcon", 85), "met1": ("via", 75), "met2": ("via2", 100)}
     for layer in METALS[i0:i1]:

@@ -15,7 +15,7 @@ _CUTS = {
 }
 
 
-def _half_pad(b: Block, layer: str) -> tuple[int, int]:
+def pad_half(b: Block, layer: str) -> tuple[int, int]:
     """Half sizes (x, y) of the square-ish landing pad a single cut needs on ``layer``."""
     r = b.tech.rule
     if layer == "li":  # under one mcon: li area rule sets the length
@@ -40,7 +40,7 @@ def via_stack(b: Block, cx: int, cy: int, lo: str, hi: str) -> dict[str, db.Box]
         raise TigmoError(f"via_stack needs lo below hi, got {lo}..{hi}")
     pads: dict[str, db.Box] = {}
     for layer in METALS[i0:i1 + 1]:
-        hx, hy = _half_pad(b, layer)
+        hx, hy = pad_half(b, layer)
         pads[layer] = b.rect(layer, cx - hx, cy - hy, cx + hx, cy + hy)
     for layer in METALS[i0:i1]:
         cut, size_rule, _ = _CUTS[layer]
