@@ -40,7 +40,7 @@ clean:
 # symmetry). `make drc` signs off the standard set into build/layout; NAMES="pnp_1x8" picks some.
 .PHONY: layout-test drc
 layout-test: setup tools
-	$(PY) -m pytest -q -m layout tests/test_layout_primitives.py tests/test_layout_arrays.py tests/test_verify_faults.py tests/test_verify_checks.py
+	$(PY) -m pytest -q tests/test_layout_primitives.py tests/test_layout_arrays.py tests/test_verify_faults.py tests/test_verify_checks.py
 
 drc: setup tools
 	$(PY) -m tigmo.verify $(NAMES)
