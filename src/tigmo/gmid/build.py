@@ -35,7 +35,7 @@ class Grid:
     scaled width, because sky130's W-binned models do not scale with W (see README)."""
 
     temps: tuple[float, ...] = TEMPS_C
-    wf: tuple[float, ...] = (0.5, 1.5, 4.0)
+    wf: tuple[float, ...] = (0.5, 0.7, 1.0, 1.5, 4.0)
     # log-spaced, denser where Vth moves fast with L, with a point just below the short-L bin
     # edges 0.18, 0.25 and 0.5 um so that interpolation stays inside one model bin
     l: tuple[float, ...] = (0.15, 0.16, 0.17, 0.179, 0.18, 0.19, 0.2, 0.215, 0.23, 0.249, 0.25,
@@ -192,6 +192,22 @@ def save(device: str, corner: str, grid: Grid, pdk: Pdk, data: dict, outdir: Pat
     _atomic_write(js, lambda tmp: Path(tmp).write_text(json.dumps(meta, indent=1)))
 
 
+def where(log: Path) -> str:
+    """'at T=.. C, VSB=.., VDS=.., VGS=..' for the sweep step a failed run stopped in, if known."""
+    if not log.is_file():
+        return ""
+    step, vgs = None, ""
+    for line in log.read_text(errors="replace").splitlines():
+        if line.startswith("@@ step "):
+            step = line.split()[2:5]
+        elif line.startswith("doAnalyses") and "=" in line:
+            vgs = ", VGS=" + line.rsplit("=", 1)[1].split(":")[0].strip()
+            break
+    if step is None:
+        return ""
+    return f"at T={step[0]} C, VSB={step[1]}, VDS={step[2]}{vgs}"
+
+
 def build(pairs, pdk: Pdk, grid: Grid | None = None, outdir: Path = DEFAULT_DIR, force: bool = False,
           workers: int | None = None, progress=print) -> list[tuple[str, str]]:
     """Build the (device, corner) tables that are missing or stale; return those built.
@@ -224,9 +240,10 @@ def build(pairs, pdk: Pdk, grid: Grid | None = None, outdir: Path = DEFAULT_DIR,
 
     results = run_many(jobs, pdk, workers=workers, progress=report)
     errors = []
-    for (d, c), (_, wd, _), res in zip(todo, jobs, results):
+    for (d, c), (_, wd, name), res in zip(todo, jobs, results):
         if isinstance(res, Exception):
-            errors.append(res)
+            loc = where(wd / (name + ".log"))
+            errors.append(SimError(f"{res}{' ' + loc if loc else ''}"))
             continue
         try:
             data = collect(d, grid_for(d, grid), wd)

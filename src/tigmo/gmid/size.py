@@ -19,6 +19,10 @@ _OUTS = ("vgs", "id_w", "gm_w", "gds_w", "gmb_w", "cgg_w", "cgs_w", "cgd_w", "vt
          "veff", "gm_id", "gm_gds", "ft")
 
 
+VEFF_TOL = 0.005   # V
+GM_ID_TOL = 0.03   # relative
+
+
 @dataclass(frozen=True)
 class Device:
     """One sized transistor at one condition; magnitudes (a PMOS's vgs means |VGS|)."""
@@ -90,21 +94,34 @@ def size_for(tables, device: str, corner: str, temp: float, L: float, ID: float,
     """Size a device of length L for drain current ID (A) at one inversion level, given by
     exactly one of gm_id (1/V), veff (V, VGS - Vth) or gm (S).
 
-    The finger width is `wf`, or else the widest grid wf that still needs at least one finger.
-    The finger count is rounded, so the returned device carries ID at a VGS re-solved for the
-    rounded width; its gm_id or veff may differ slightly from the target.
+    W is m fingers of one grid width (wf, or each grid width when wf is None). For each width
+    the finger counts just below and above the ideal are tried (ID fixed, VGS re-solved); of
+    those within tolerance of the target (VEFF_TOL, GM_ID_TOL) the fewest fingers win, else the
+    closest. So the returned gm_id or veff can differ from the target when W is a few fingers.
     """
     if not ID > 0:
         raise TigmoError(f"ID must be positive, got {ID}")
     tab = _table(tables, device, corner)
     by = _inversion(gm_id, veff, gm, ID)
-    choices = [wf] if wf is not None else sorted(tab.grid.wf, reverse=True)
-    for i, f in enumerate(choices):
+    key, target = next(iter(by.items()))
+    best = None
+    for f in ([wf] if wf is not None else tab.grid.wf):
         need = ID / float(lookup(tab, "id_w", temp=temp, L=L, wf=f, vds=vds, vsb=vsb, **by)["id_w"][0])
-        if need >= f or i == len(choices) - 1:
-            m = max(1, int(round(need / f)))
-            return _device(tab, temp, f, m, L, vds, vsb, id_w=ID / (f * m))
-    raise AssertionError("unreachable")
+        for m in {max(1, int(np.floor(need / f))), max(1, int(np.ceil(need / f)))}:
+            try:
+                d = _device(tab, temp, f, m, L, vds, vsb, id_w=ID / (f * m))
+            except TigmoError:
+                continue  # this width puts the device off the table (e.g. VGS > 1.8 V)
+            if key == "veff":
+                miss = abs(d.veff - target) / VEFF_TOL
+            else:
+                miss = abs(np.log(d.gm_id / target)) / GM_ID_TOL
+            score = (max(miss, 1.0), m)  # within tolerance, fewer fingers win
+            if best is None or score < best[0]:
+                best = (score, d)
+    if best is None:
+        raise TigmoError(f"no finger count sizes {device} L={L:g} for ID={ID:g} A at {key}={target:g}")
+    return best[1]
 
 
 def at(tables, dev: Device, corner: str, temp: float, *, bias: str = "id") -> Device:

@@ -20,6 +20,7 @@ option temp={{ t }}
 alter vb dc={{ sb }}
 {% for ds in vds -%}
 alter vd dc={{ ds }}
+echo "@@ step {{ t }} {{ sb }} {{ ds }}"
 dc vg 0 {{ vgs_max }} {{ vgs_step }}
 write t{{ it }}_b{{ ib }}_d{{ loop.index0 }}.raw
 destroy all

@@ -1,0 +1,130 @@
+"""gm/ID tables against ngspice: accuracy of sized devices, wrong-corner fault, failures.
+
+Builds only the tables it needs (nfet and pfet at tt and ss) under build/gmid, where they stay
+cached by content hash; a second run reuses them.
+"""
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tigmo import TigmoError
+from tigmo.gmid import build as B
+from tigmo.gmid.check import simulate, table_text
+from tigmo.gmid.lookup import lookup, tables
+from tigmo.gmid.size import across, pick_length, size_for
+from tigmo.pdk import from_env
+
+pytestmark = pytest.mark.sim
+ROOT = Path(__file__).resolve().parents[1]
+OUT = ROOT / "build" / "gmid"
+CORNERS = ("tt", "ss")
+
+# (device, corner, temp, L, ID, inversion, VDS, VSB): NMOS/PMOS, both corners, all temperatures,
+# L from 0.15 to 20 um (some between grid points), weak to strong inversion, VDS and VSB on and
+# off the grid.
+CASES = [
+    ("nfet", "tt", 27, 1.0, 1e-6, dict(gm_id=15), 0.9, 0.0),
+    ("nfet", "tt", 27, 0.15, 10e-6, dict(gm_id=10), 0.6, 0.0),
+    ("nfet", "ss", -40, 4.0, 200e-9, dict(gm_id=22), 0.45, 0.5),
+    ("nfet", "ss", 125, 10.0, 1e-6, dict(veff=0.22), 1.2, 0.0),
+    ("nfet", "tt", 125, 0.5, 5e-6, dict(gm_id=8), 0.9, 0.8),
+    ("nfet", "ss", 27, 2.5, 500e-9, dict(gm_id=18), 0.3, 0.3),
+    ("nfet", "tt", -40, 0.36, 20e-6, dict(veff=0.25), 1.1, 0.0),
+    ("nfet", "tt", 27, 7.0, 100e-9, dict(gm_id=24), 0.6, 0.7),
+    ("nfet", "ss", 27, 20.0, 200e-9, dict(veff=0.2), 0.9, 1.0),
+    ("pfet", "tt", 27, 1.0, 1e-6, dict(gm_id=15), 0.9, 0.0),
+    ("pfet", "ss", 125, 0.15, 10e-6, dict(gm_id=10), 0.6, 0.0),
+    ("pfet", "ss", -40, 4.0, 200e-9, dict(gm_id=20), 0.2, 0.0),
+    ("pfet", "tt", -40, 10.0, 1e-6, dict(veff=0.22), 1.1, 0.0),
+    ("pfet", "ss", 27, 0.5, 5e-6, dict(gm_id=7), 0.9, 0.0),
+    ("pfet", "tt", 27, 20.0, 300e-9, dict(veff=0.2), 0.3, 0.0),
+    ("pfet", "tt", 125, 3.0, 2e-6, dict(gm_id=12), 0.75, 0.0),
+]
+
+
+@pytest.fixture(scope="module")
+def pdk():
+    return from_env()
+
+
+@pytest.fixture(scope="module")
+def tabs(pdk):
+    return tables([(d, c) for d in B.DEVICES for c in CORNERS], pdk, outdir=OUT)
+
+
+def sized(tabs):
+    return [size_for(tabs, d, c, t, L, ID, vds=vds, vsb=vsb, **inv)
+            for d, c, t, L, ID, inv, vds, vsb in CASES]
+
+
+def test_pmos_stored_as_magnitudes(tabs):
+    for dev in B.DEVICES:
+        t = tabs[(dev, "tt")]
+        for q in B.QUANTITIES:
+            assert np.all(t.data[q] >= 0), (dev, q)
+        i = t.data["id"][1, 3, 22, 0, 5]  # 27 C, wf 1.5, L 1, VSB 0, VDS 0.7
+        assert np.all(np.diff(i[30:]) > 0)  # rises with |VGS|
+        vth = lookup(t, "vth", temp=27, L=1.0, wf=1.5, vds=0.7, vgs=0.8)["vth"][0]
+        assert 0.35 < vth < 1.0, (dev, vth)
+
+
+def test_accuracy_against_direct_op(tabs, pdk, tmp_path):
+    devs = sized(tabs)
+    assert len(devs) >= 12 and sum(d.m > 1 for d in devs) >= 6  # W = m * wf is exercised
+    rows = simulate(devs, pdk, tmp_path)
+    print("\n" + table_text(rows))
+    bad = [r for r in rows if not r.ok(0.03, 0.005)]
+    assert not bad, "\n" + table_text(bad)
+
+
+def test_wrong_corner_table_fails_the_check(tabs, pdk, tmp_path):
+    """Planted fault: the ss tables replaced by tables built from the tt models."""
+    fault = dict(tabs)
+    for dev in B.DEVICES:
+        fault[(dev, "ss")] = replace(tabs[(dev, "tt")], corner="ss")
+    devs = [d for d in sized(fault) if d.corner == "ss"]
+    rows = simulate(devs, pdk, tmp_path)
+    print("\n" + table_text(rows))
+    failed = [r for r in rows if not r.ok(0.03, 0.005)]
+    assert len(failed) >= len(rows) - 1, "the wrong-corner tables were not caught"
+
+
+def test_corner_report_and_length_pick(tabs):
+    d = size_for(tabs, "nfet", "tt", 27, 4.0, 1e-6, veff=0.22, vds=0.6)
+    assert 0.2 < d.veff < 0.24
+    rep = across(tabs, d, CORNERS, (-40.0, 27.0, 125.0))
+    assert len(rep) == 6 and all(abs(r.id / d.id - 1) < 1e-6 for r in rep)
+    vgs = {(r.corner, r.temp): r.vgs for r in rep}
+    assert vgs[("ss", 27.0)] > vgs[("tt", 27.0)]  # slow NMOS needs more VGS
+    assert vgs[("tt", -40.0)] > vgs[("tt", 125.0)]  # above the ZTC point Vth dominates
+    p = pick_length(tabs, "nfet", "tt", 27, 1e-6, veff=0.22, vds=0.6, min_gain=100, min_area=20)
+    assert p.gm_gds >= 100 and p.w * p.l >= 20
+    with pytest.raises(TigmoError, match="no L in the grid"):
+        pick_length(tabs, "nfet", "tt", 27, 1e-6, veff=0.22, min_gain=1e6)
+
+
+TINY = B.Grid(temps=(27.0,), wf=(1.0,), l=(1.0,), vsb=(0.0,), vds=(0.9,))
+
+
+def test_failing_point_is_named_and_leaves_no_table(pdk, tmp_path, monkeypatch):
+    # a node with no real solution while VGS is within 5 mV of 0.5 V: one sweep point fails
+    fault = "bflt nfl 0 I = (v(g) > 0.495 && v(g) < 0.505) ? (1 + v(nfl)*v(nfl)) : v(nfl)\n"
+    monkeypatch.setattr(B, "TEMPLATE", B.TEMPLATE.replace(".control\n", fault + ".control\n", 1))
+    with pytest.raises(TigmoError) as e:
+        B.build([("nfet", "tt")], pdk, grid=TINY, outdir=tmp_path, progress=None)
+    msg = str(e.value)
+    assert "\n" not in msg and "nfet-tt" in msg and "VGS=0.5" in msg, msg
+    assert not list(tmp_path.glob("*.npz")) and not list(tmp_path.glob("*.json"))
+    assert not list(tmp_path.glob("*.tmp"))
+
+
+def test_stale_table_is_rebuilt_by_tables(pdk, tmp_path):
+    t1 = tables([("pfet", "tt")], pdk, outdir=tmp_path, grid=TINY, progress=None)[("pfet", "tt")]
+    js = tmp_path / "pfet-tt.json"
+    js.write_text(js.read_text().replace(t1.meta["models_hash"], "0123456789abcdef")
+                  .replace(t1.meta["key"], "fedcba9876543210"))
+    t2 = tables([("pfet", "tt")], pdk, outdir=tmp_path, grid=TINY, progress=None)[("pfet", "tt")]
+    assert t2.meta["key"] == t1.meta["key"] and t2.meta["built"]
+    assert np.array_equal(t1.data["id"], t2.data["id"])
