@@ -58,3 +58,86 @@ def run_corners(bench: str, deck_for: Callable[[str, list[tuple[float, float]]],
                 meas.append(dict(figure=f, value=math.nan if val is None else val, view=view, error=err,
                                  cond=dict(corner=corner, temp=t, vdd=v)))
     return meas
+
+
+# --- Loop gain by the Tian probe ----------------------------------------------------------
+def tian_control(drv: str, load: str, vsrc: str, prefix: str, fstart: float = 1.0,
+                 fstop: float = 100e6, ppd: int = 20, after_reset: str = "") -> str:
+    """ngspice .control lines measuring a loop gain with the Tian probe; the one place the
+    formula is written.
+
+    The circuit breaks the loop with `Vtian <drv> <load> dc 0 ac {tian_v}` (drv: the driving
+    side, e.g. an op-amp output; load: the gates it drives) and injects
+    `Itian 0 <load> dc 0 ac {tian_i}`; `vsrc` is that source's vector name as ngspice shows it
+    (e.g. `v.x1.vtian`). Two AC runs, each after `alterparam` + `reset` (`after_reset` holds
+    commands to repeat after the reset, which forgets both the temperature and altered
+    sources, e.g. `set temp=$t` and `alter vdd dc=$v`):
+      run 1 (voltage injection, tian_v=1): Tv = -v(drv) / v(load)
+      run 2 (current injection, tian_i=1): Ti = -i(Vtian) / (1 + i(Vtian))
+    and the loop gain T = (Tv*Ti - 1) / (Tv + Ti + 2) (Middlebrook's double injection, as Tian et
+    al. compute it from two runs at one break point). T is positive at DC for negative feedback.
+    The run-1 vectors are read back through the plot name saved in the variable <prefix>_plot.
+    Leaves vectors <prefix>_gain (dB at fstart), <prefix>_fc (Hz at |T| = 1) and <prefix>_pm
+    (deg, 180 + phase of T at fc, the phase taken continuously from DC); fc and pm are -1 and
+    -999 when |T| never crosses 1 (no crossover: the row fails).
+    """
+    ac = f"ac dec {ppd} {fstart:g} {fstop:g}"
+    return "\n".join([
+        "alterparam tian_v=1", "alterparam tian_i=0", "reset", after_reset, ac,
+        f"set {prefix}_plot = $curplot",
+        f"let {prefix}_va = v({drv})", f"let {prefix}_vb = v({load})",
+        "alterparam tian_v=0", "alterparam tian_i=1", "reset", after_reset, ac,
+        f"let {prefix}_iv = i({vsrc})",
+        f"let {prefix}_tv = -{{${prefix}_plot}}.{prefix}_va / {{${prefix}_plot}}.{prefix}_vb",
+        f"let {prefix}_ti = -{prefix}_iv / (1 + {prefix}_iv)",
+        f"let {prefix}_t = ({prefix}_tv * {prefix}_ti - 1) / ({prefix}_tv + {prefix}_ti + 2)",
+        f"let {prefix}_db = db({prefix}_t)",
+        f"let {prefix}_ph = 180 / pi * cph({prefix}_t)",
+        f"let {prefix}_gain = {prefix}_db[0]",
+        f"let {prefix}_fc = -1",
+        f"let {prefix}_pm = -999",
+        f"meas ac {prefix}_fcm when {prefix}_db=0 fall=1",
+        f"if length({prefix}_fcm) > 0",
+        f"  let {prefix}_fc = {prefix}_fcm",
+        f"  meas ac {prefix}_phm find {prefix}_ph at={prefix}_fcm",
+        f"  let {prefix}_pm = 180 + {prefix}_phm",
+        "end",
+    ])
+
+
+# --- Monte Carlo statistics ---------------------------------------------------------------
+def mc_stats(values) -> dict:
+    """Mean, sample sigma (n-1) and mean -/+ 3 sigma of Monte Carlo samples (NaNs rejected:
+    a sample that did not converge makes the statistics NaN, so the row fails)."""
+    import statistics
+    vals = [float(v) for v in values]
+    if len(vals) < 2 or any(math.isnan(v) for v in vals):
+        nan = float("nan")
+        return dict(n=len(vals), mean=nan, sigma=nan, lo3=nan, hi3=nan)
+    mu, sd = statistics.fmean(vals), statistics.stdev(vals)
+    return dict(n=len(vals), mean=mu, sigma=sd, lo3=mu - 3 * sd, hi3=mu + 3 * sd)
+
+
+def histogram_png(values, path: Path, title: str, xlabel: str, limits=(None, None), bins: int = 30) -> Path:
+    """Histogram of Monte Carlo samples with the mean, mean +/- 3 sigma and the spec limits."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    st = mc_stats(values)
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    ax.hist([v for v in values if not math.isnan(v)], bins=bins, color="0.6", edgecolor="0.2")
+    for x, style, lab in ((st["mean"], "-", "mean"), (st["lo3"], "--", "mean -/+ 3 sigma"), (st["hi3"], "--", None)):
+        if not math.isnan(x):
+            ax.axvline(x, color="k", ls=style, label=lab)
+    for x in limits:
+        if x is not None:
+            ax.axvline(x, color="r", ls=":", label="limit" if x == next(l for l in limits if l is not None) else None)
+    ax.set_title(f"{title} (n={st['n']}, sigma={st['sigma']:.4g})", fontsize=9)
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel("samples")
+    ax.legend(fontsize=7)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.tight_layout()
+    fig.savefig(path, dpi=110)
+    plt.close(fig)
+    return path
