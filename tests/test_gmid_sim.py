@@ -128,3 +128,15 @@ def test_stale_table_is_rebuilt_by_tables(pdk, tmp_path):
     t2 = tables([("pfet", "tt")], pdk, outdir=tmp_path, grid=TINY, progress=None)[("pfet", "tt")]
     assert t2.meta["key"] == t1.meta["key"] and t2.meta["built"]
     assert np.array_equal(t1.data["id"], t2.data["id"])
+
+
+def test_width_scales_by_fingers_not_by_w(tabs, pdk, tmp_path):
+    """Why a device is m fingers of a grid width: m scales exactly, one wide finger does not
+    (sky130's models are binned in W, and Vth shifts carry 1/W terms)."""
+    d = size_for(tabs, "nfet", "tt", 27, 1.0, 1e-6, gm_id=15, vds=0.9, wf=1.0)
+    m4 = replace(d, m=4 * d.m)
+    wide = replace(d, wf=4 * d.w, m=1)
+    one, four, w4 = simulate([d, m4, wide], pdk, tmp_path)
+    assert four.id / one.id == pytest.approx(4.0, rel=1e-4)  # ngspice prints 6 digits
+    print(f"\nW=4x one finger vs 4x fingers: ID {100 * (w4.id / four.id - 1):+.1f} %")
+    assert abs(w4.id / four.id - 1) > 0.03

@@ -86,39 +86,46 @@ def _timed(f) -> float:
     return time.perf_counter() - t0
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    repeat = int((argv or sys.argv[1:] or ["2"])[0])
     pdk = from_env()
     pairs = [(d, c) for d in DEVICES for c in CORNERS]
-    workers = os.cpu_count() or 1
-    print(f"bench-gmid: {len(pairs)} tables, {workers} cores, load {_load()}", flush=True)
-    t0 = time.monotonic()
-    build(pairs, pdk, outdir=OUT / "tables", force=True, workers=workers,
-          progress=lambda s: print(s, flush=True))
-    wall = time.monotonic() - t0
-    load_build = _load()
-    render_s, raw = raw_run(pairs, pdk, workers)
-    print(f"bench-gmid: raw ngspice {raw:.1f} s, load {_load()}", flush=True)
+    workers = len(os.sched_getaffinity(0))
+    print(f"bench-gmid: {len(pairs)} tables, {workers} cores, {repeat} rounds, load {_load()}",
+          flush=True)
+    walls, raws, loads = [], [], []
+    for k in range(repeat):  # alternate, so that other jobs on the machine hit both alike
+        t0 = time.monotonic()
+        build(pairs, pdk, outdir=OUT / "tables", force=True, workers=workers, progress=None)
+        walls.append(time.monotonic() - t0)
+        render_s, raw = raw_run(pairs, pdk, workers)
+        raws.append(raw)
+        loads.append(_load())
+        print(f"bench-gmid: round {k + 1}: build {walls[-1]:.1f} s, raw {raw:.1f} s, "
+              f"load {loads[-1]}", flush=True)
     post_s = post_time(pairs, pdk)
     rates = lookup_rate(pdk, OUT / "tables")
+    wall, raw = float(np.median(walls)), float(np.median(raws))
     fig = {
         "cores": workers, "tables": len(pairs), "ngspice_processes": len(pairs),
-        "build_wall_s": round(wall, 1), "raw_ngspice_wall_s": round(raw, 1),
-        "overhead_ratio": round(wall / raw, 3),
+        "rounds": repeat, "build_wall_s": [round(w, 1) for w in walls],
+        "raw_ngspice_wall_s": [round(r, 1) for r in raws],
+        "overhead_ratio_median": round(wall / raw, 3),
         "own_render_s": round(render_s, 2), "own_postprocess_s": round(post_s, 2),
-        "own_over_raw": round((render_s + post_s) / raw, 3),
-        "loadavg_1min_after_build": load_build, "loadavg_1min_after_raw": _load(),
+        "own_over_raw": round((render_s + post_s) / raw, 3), "loadavg_1min": loads,
         "lookups_per_s_gm_id": round(rates["gm_id"]), "lookups_per_s_vgs": round(rates["vgs"]),
     }
     OUT.mkdir(parents=True, exist_ok=True)
     (OUT / "bench.json").write_text(json.dumps(fig, indent=1))
-    print(f"table build        {wall:8.1f} s wall  ({len(pairs)} ngspice processes, {workers} cores)")
+    print(f"table build        {wall:8.1f} s wall  (median of {repeat}; {len(pairs)} ngspice "
+          f"processes, {workers} cores)")
     print(f"raw ngspice        {raw:8.1f} s wall  (same decks, ngspice -b, same parallelism)")
     print(f"overhead ratio     {wall / raw:8.3f}     (build / raw; target <= 1.10)")
     print(f"Tigmo's own work   {render_s + post_s:8.1f} s      (render {render_s:.1f} s + read/save "
-          f"{post_s:.1f} s, serial) = {100 * (render_s + post_s) / raw:.1f} % of raw")
+          f"{post_s:.1f} s, all tables serially) = {100 * (render_s + post_s) / raw:.1f} % of raw")
     print(f"lookup by gm/ID    {rates['gm_id']:8.0f} /s  (10,000-point vectorised query)")
     print(f"lookup by VGS      {rates['vgs']:8.0f} /s")
-    print(f"load average       {load_build} after build, {_load()} after raw (other jobs inflate both)")
+    print(f"load average       {loads} (1 min, after each round; other jobs inflate the times)")
     return 0
 
 

@@ -12,6 +12,7 @@ import json
 import os
 import shutil
 import tempfile
+import threading
 import time
 from dataclasses import dataclass
 from functools import lru_cache
@@ -165,6 +166,7 @@ def _atomic_write(path: Path, write) -> None:
     os.close(fd)
     try:
         write(tmp)
+        os.chmod(tmp, 0o644)
         os.replace(tmp, path)
     except BaseException:
         Path(tmp).unlink(missing_ok=True)
@@ -224,34 +226,40 @@ def build(pairs, pdk: Pdk, grid: Grid | None = None, outdir: Path = DEFAULT_DIR,
     if not todo:
         return []
     runroot = outdir / "run"
-    jobs = []
+    jobs, where_of = [], {}
     for d, c in todo:
         wd = runroot / f"{d}-{c}"
         shutil.rmtree(wd, ignore_errors=True)
         jobs.append((deck(d, c, grid_for(d, grid), pdk), wd, f"{d}-{c}"))
+        where_of[f"{d}-{c}"] = (d, c, wd)
     t0 = time.monotonic()
-    done = [0]
+    done, errors = [0], {}
+    lock = threading.Lock()
 
-    def report(name, res):
-        done[0] += 1
-        state = "FAILED" if isinstance(res, Exception) else "ok"
-        if progress:
-            progress(f"gmid: [{done[0]}/{len(jobs)}] {name} {state} ({time.monotonic() - t0:.1f} s)")
-
-    results = run_many(jobs, pdk, workers=workers, progress=report)
-    errors = []
-    for (d, c), (_, wd, name), res in zip(todo, jobs, results):
+    def finish(name, res):
+        """Runs in the worker thread as each ngspice process ends: save its table at once."""
+        d, c, wd = where_of[name]
         if isinstance(res, Exception):
             loc = where(wd / (name + ".log"))
-            errors.append(SimError(f"{res}{' ' + loc if loc else ''}"))
-            continue
-        try:
-            data = collect(d, grid_for(d, grid), wd)
-        except SimError as exc:
-            errors.append(exc)
-            continue
-        save(d, c, grid_for(d, grid), pdk, data, outdir)
-        shutil.rmtree(wd, ignore_errors=True)
+            err = SimError(f"{res}{' ' + loc if loc else ''}")
+        else:
+            try:
+                save(d, c, grid_for(d, grid), pdk, collect(d, grid_for(d, grid), wd), outdir)
+                shutil.rmtree(wd, ignore_errors=True)
+                err = None
+            except SimError as exc:
+                err = exc
+        with lock:
+            done[0] += 1
+            if err is not None:
+                errors[name] = err
+            if progress:
+                state = "FAILED" if err is not None else "ok"
+                progress(f"gmid: [{done[0]}/{len(jobs)}] {name} {state} "
+                         f"({time.monotonic() - t0:.1f} s)")
+
+    run_many(jobs, pdk, workers=workers or len(os.sched_getaffinity(0)), progress=finish)
     if errors:
-        raise TigmoError(f"gm/ID table build failed: {errors[0]}")
+        first = next(n for _, _, n in jobs if n in errors)
+        raise TigmoError(f"gm/ID table build failed: {errors[first]}")
     return todo

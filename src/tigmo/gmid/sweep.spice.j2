@@ -13,6 +13,9 @@ x{{ d.name }} d g 0 b {{ device }} w={{ d.w }} l={{ d.l }}
 .save{% for q in quantities %} @m.x{{ d.name }}.m{{ device }}[{{ q }}]{% endfor %}
 {% endfor -%}
 .control
+* ngspice runs two OpenMP threads by default (OMP_NUM_THREADS does not change it); the
+* parallelism here is one process per core, so one thread each. Takes effect at the first dc.
+set num_threads=1
 set filetype=binary
 {% for t in temps -%}{% set it = loop.index0 -%}
 option temp={{ t }}
