@@ -36,6 +36,15 @@ test: setup tools
 clean:
 	rm -rf build
 
+# gm/ID tables (build/gmid, rebuilt only when models, grid, deck or ngspice change).
+# CORNERS="tt ss" limits the build to those corners.
+.PHONY: gmid bench-gmid
+gmid: setup
+	$(PY) -m tigmo.gmid $(if $(CORNERS),--corners $(CORNERS))
+
+bench-gmid: setup
+	$(PY) -m tigmo.gmid.bench
+
 # Layout generators and their sign-off (KLayout + Magic DRC, extraction, netgen LVS, rings,
 # symmetry). `make drc` signs off the standard set into build/layout; NAMES="pnp_1x8" picks some.
 .PHONY: layout-test drc
