@@ -7,6 +7,7 @@ both are written to a temporary name first and renamed, so a failed build leaves
 """
 from __future__ import annotations
 
+import fcntl
 import hashlib
 import json
 import os
@@ -221,15 +222,27 @@ def build(pairs, pdk: Pdk, grid: Grid | None = None, outdir: Path = DEFAULT_DIR,
     for d, c in pairs:
         check_name(d, c)
     outdir = Path(outdir)
+    (outdir / "run").mkdir(parents=True, exist_ok=True)
+    # Another process (a parallel test run, say) may build into the same folder: take turns,
+    # and decide what is missing only once holding the lock.
+    with open(outdir / ".lock", "w") as lockf:
+        try:
+            fcntl.flock(lockf, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            if progress:
+                progress(f"gmid: waiting for another table build in {outdir}")
+            fcntl.flock(lockf, fcntl.LOCK_EX)
+        return _build_locked(pairs, pdk, grid, outdir, force, workers, progress)
+
+
+def _build_locked(pairs, pdk, grid, outdir, force, workers, progress):
     todo = [(d, c) for d, c in pairs
             if force or not is_current(d, c, grid_for(d, grid), pdk, outdir)]
     if not todo:
         return []
-    runroot = outdir / "run"
     jobs, where_of = [], {}
     for d, c in todo:
-        wd = runroot / f"{d}-{c}"
-        shutil.rmtree(wd, ignore_errors=True)
+        wd = Path(tempfile.mkdtemp(dir=outdir / "run", prefix=f"{d}-{c}-"))
         jobs.append((deck(d, c, grid_for(d, grid), pdk), wd, f"{d}-{c}"))
         where_of[f"{d}-{c}"] = (d, c, wd)
     t0 = time.monotonic()
@@ -247,8 +260,8 @@ def build(pairs, pdk: Pdk, grid: Grid | None = None, outdir: Path = DEFAULT_DIR,
                 save(d, c, grid_for(d, grid), pdk, collect(d, grid_for(d, grid), wd), outdir)
                 shutil.rmtree(wd, ignore_errors=True)
                 err = None
-            except SimError as exc:
-                err = exc
+            except (SimError, OSError) as exc:
+                err = exc if isinstance(exc, SimError) else SimError(f"{name}: {exc}")
         with lock:
             done[0] += 1
             if err is not None:

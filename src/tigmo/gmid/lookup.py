@@ -2,8 +2,10 @@
 
 Axes and how they are interpolated:
   temp, finger width wf, corner, device: exact grid values only (no interpolation);
-  L: linear in log(L); VSB: linear in sqrt(PHI + VSB), which makes the body effect nearly
-  linear; VDS: linear; VGS: the sweep axis, 10 mV steps, linear.
+  L: linear in log(L); VSB: linear in sqrt(PHI + VSB); VDS: linear. The neighbouring curves
+  are blended at equal VGS - Vth (each shifted by its own Vth), and Vth itself is blended
+  directly, so the steep Vth(L, VSB, VDS) does not smear the curves' shape;
+  VGS: the sweep axis, 10 mV steps, linear.
 Currents and conductances are interpolated as logarithms (exponential in weak inversion),
 the rest linearly. A query outside the grid raises TigmoError; nothing is extrapolated.
 """
@@ -11,6 +13,7 @@ from __future__ import annotations
 
 import json
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -42,11 +45,9 @@ class Table:
         """The array that is interpolated: log of currents and conductances, else the value."""
         return self.logs[q] if q in LOG else self.data[q]
 
-    @property
+    @cached_property
     def logs(self) -> dict:
-        if "_logs" not in self.__dict__:
-            object.__setattr__(self, "_logs", {q: np.log(np.maximum(self.data[q], TINY)) for q in LOG})
-        return self.__dict__["_logs"]
+        return {q: np.log(np.maximum(self.data[q], TINY)) for q in LOG}
 
 
 def load(device: str, corner: str, pdk: Pdk, outdir: Path = DEFAULT_DIR,
