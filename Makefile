@@ -53,3 +53,16 @@ layout-test: setup tools
 
 drc: setup tools
 	$(PY) -m tigmo.verify $(NAMES)
+
+# Hand-over views (xschem symbol + its xschem/ngspice proof, Verilog-A model + its check, LEF)
+# into build/views/<block>/, copied to docs/views/<block>/; then the datasheets in docs/.
+# BLOCK=bandgap limits either to one block.
+.PHONY: views datasheet views-test
+views: setup tools
+	$(PY) -m tigmo.views views $(BLOCK) --release
+
+datasheet: views
+	$(PY) -m tigmo.views datasheet $(BLOCK)
+
+views-test: setup tools
+	$(PY) -m pytest -q tests/test_views.py tests/test_views_datasheet.py tests/test_views_blocks.py

@@ -1,0 +1,197 @@
+"""The views stage of a block: symbol (+ its proof), LEF, Verilog-A model; and the datasheet.
+
+Reads what earlier stages wrote: `specs/<block>.toml` (pins), `build/<block>/<block>.spice`
+(the netlist), the block's GDS (when laid out). Writes `build/views/<block>/`; with
+``release=True`` also copies the small views (.sym, .lef, .va) to `docs/views/<block>/`.
+CLI entries: :func:`cli_views` and :func:`cli_datasheet` (args.block: one block or None = all).
+"""
+from __future__ import annotations
+
+import json
+import shutil
+import sys
+import time
+from pathlib import Path
+
+from tigmo import TigmoError
+from tigmo.pdk import Pdk
+from tigmo.spec import blocks, load_spec
+from tigmo.spice import run_deck
+from tigmo.views import model, symbol
+
+ROOT = Path(__file__).resolve().parents[3]
+BUILD = ROOT / "build"
+
+
+def _log(msg: str) -> None:
+    print(msg, file=sys.stderr, flush=True)
+
+
+def xschemrc(pdk: Pdk) -> Path:
+    return pdk.root / "libs.tech" / "xschem" / "xschemrc"
+
+
+def symbol_check(block: str, pins: list[str], sym: Path, netlist: Path, outs: tuple[model.Output, ...],
+                 pdk: Pdk, workdir: Path, lib: bool = True, vdd: float = 1.8) -> dict:
+    """Netlist a bench holding the symbol with xschem (batch, the kit's xschemrc) and simulate it
+    in one deck beside a direct instance of the block's `.subckt` (connected by pin NAME): every
+    output must agree. Returns {pin: (xschem-bench value, direct value)} and the instance line."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    local = workdir / sym.name
+    if local.resolve() != Path(sym).resolve():
+        shutil.copyfile(sym, local)
+    nets = {p: f"a_{p}" for p in pins}
+    sch = workdir / f"{block}_tb-symbol.sch"
+    sch.write_text(symbol.bench_schematic(local, nets))
+    text = symbol.xschem_netlist(sch, workdir / "xschem", xschemrc(pdk))
+    inst = symbol.instance_line(text, "x1")
+    order = symbol.subckt_pins(Path(netlist).read_text(), block)
+    if sorted(order) != sorted(pins):
+        raise TigmoError(f"{block}: .subckt pins {order} are not the spec's pins {pins}")
+    body = [l for l in text.splitlines() if l.strip() and not l.startswith("*") and not l.startswith(".")
+            and not l.lower().startswith("**")]
+    by_name = " ".join(f"b_{p}" for p in order)
+    kinds = {o.pin: o for o in outs}
+    L = [f"* {block}_tb-symbol: the xschem-netlisted symbol (a_*) beside a direct instance (b_*)"]
+    if lib:
+        L.append(f".lib {pdk.model_lib} tt")
+    L += [model.RSHUNT, f".include {Path(netlist).resolve()}", *body, f"X2 {by_name} {block}"]
+    for xi, prefix in (("x1", "a_"), ("x2", "b_")):
+        ns = model.block_nodeset(block, xi)
+        if ns:  # the block's own hints, for both instances (its pins renamed to this bench's nets)
+            L.append(_prefix_nodeset(ns, pins, prefix))
+    for side in ("a", "b"):
+        L += [f"V{side}dd {side}_vdd 0 {vdd:g}", f"V{side}ss {side}_vss 0 0"]
+        for p in pins:
+            if p in ("vdd", "vss"):
+                continue
+            o = kinds.get(p)
+            if o is None:
+                L.append(f"R{side}_{p} {side}_{p} 0 1e12")
+                continue
+            k, val = o.load.split()
+            L.append(f"R{side}_{p} {side}_{p} 0 {val}" if k == "R" else f"V{side}l_{p} {side}_{p} 0 dc {val}")
+    L += [".control", "op"]
+    for p in pins:
+        if p in ("vdd", "vss"):  # the supply pins: the current each side draws
+            L.append(f"echo \"@@ {p} $&i(va{p[1:]}) $&i(vb{p[1:]})\"")
+            continue
+        o = kinds.get(p)
+        if o is not None and o.kind == "i":
+            L.append(f"echo \"@@ {p} $&i(val_{p}) $&i(vbl_{p})\"")
+        else:
+            L.append(f"echo \"@@ {p} $&v(a_{p}) $&v(b_{p})\"")
+    L += ["echo \"@@ done 1\"", ".endc", ".end", ""]
+    res = run_deck("\n".join(L), workdir / "sim", pdk, f"{block}_tb-symbol")
+    vals = {p: tuple(res[p]) for p in pins}
+    return {"instance": inst, "subckt_pins": order, "values": vals}
+
+
+def _prefix_nodeset(ns: str, pins: list[str], prefix: str) -> str:
+    """Rename pin nets in a `.nodeset` line (v(vref) -> v(a_vref)); internal nodes keep x1./x2."""
+    import re
+    return re.sub(r"v\((\w+)\)", lambda m: f"v({prefix}{m.group(1)})" if m.group(1) in pins else m.group(0), ns)
+
+
+def symbol_agrees(vals: dict, rel: float = 1e-6, abs_: float = 1e-12) -> list[str]:
+    """Pins whose two values differ beyond rel/abs tolerance."""
+    bad = []
+    for p, (a, b) in vals.items():
+        if abs(a - b) > max(rel * max(abs(a), abs(b)), abs_):
+            bad.append(f"{p}: {a:g} via the symbol, {b:g} direct")
+    return bad
+
+
+def find_gds(block: str) -> Path | None:
+    for p in (BUILD / block / "layout" / f"{block}.gds", BUILD / block / f"{block}.gds",
+              BUILD / "layout" / block / f"{block}.gds"):
+        if p.is_file():
+            return p
+    return None
+
+
+def run_views(block: str, pdk: Pdk, release: bool = False) -> dict:
+    """All views of one block; what cannot be made yet (no netlist, no layout) is reported."""
+    from tigmo.views import lef
+    spec = load_spec(block)
+    pins = [p["name"] for p in spec.pins]
+    out = BUILD / "views" / block
+    out.mkdir(parents=True, exist_ok=True)
+    rep: dict = {"block": block, "missing": []}
+    t0 = time.monotonic()
+    sym = symbol.write_symbol(block, spec.pins, out, spec.title)
+    rep["symbol"] = str(sym)
+    netlist = BUILD / block / f"{block}.spice"
+    if netlist.is_file():
+        chk = symbol_check(block, pins, sym, netlist, model.outputs_for(block), pdk, out / "symbol_tb")
+        bad = symbol_agrees(chk["values"])
+        if bad:
+            raise TigmoError(f"{block}: symbol bench and netlist disagree: {bad[0]}")
+        rep["symbol_check"] = {"instance": chk["instance"], "values": chk["values"]}
+        _log(f"  [{block}] symbol: xschem netlist '{' '.join(chk['instance'])}' simulates as the netlist")
+        try:
+            r = model.build_model(block, pins, netlist, pdk, out)
+        except TigmoError as exc:  # reported, and the other views are still made
+            rep["model_error"] = str(exc)
+            _log(f"  [{block}] Verilog-A model: FAILED: {exc}")
+        else:
+            rep["va"] = str(r["va"])
+            rep["model_compare"] = r["compare"]
+            _log(model.format_compare(block, r["compare"]))
+    else:
+        rep["missing"].append(f"netlist {netlist.relative_to(ROOT)} (run `python -m tigmo size {block}`)")
+    gds = find_gds(block)
+    if gds:
+        path = lef.write_lef(gds, block, out, spec.pins)
+        diffs = lef.compare(lef.abstract_from_gds(gds, block, pins), lef.read_lef(path))
+        if diffs:
+            raise TigmoError(f"{block}: LEF read back differs from the GDS: {diffs[0]}")
+        rep["lef"] = str(path)
+    else:
+        rep["missing"].append(f"layout GDS of {block}")
+    rep["elapsed_s"] = round(time.monotonic() - t0, 1)
+    (out / "views.json").write_text(json.dumps(rep, indent=1, default=str))
+    if release:
+        dest = ROOT / "docs" / "views" / block
+        dest.mkdir(parents=True, exist_ok=True)
+        for key in ("symbol", "lef", "va"):
+            if key in rep:
+                shutil.copyfile(rep[key], dest / Path(rep[key]).name)
+    return rep
+
+
+def _names(args) -> list[str]:
+    names = [args.block] if getattr(args, "block", None) else blocks()
+    for b in names:
+        if b not in blocks():
+            raise TigmoError(f"unknown block '{b}' (known: {', '.join(blocks())})")
+    return names
+
+
+def cli_views(args) -> None:
+    """`python -m tigmo views [block]`: symbol (+ xschem/ngspice proof), Verilog-A (+ check), LEF."""
+    from tigmo.pdk import from_env
+    pdk = from_env()
+    failed = []
+    for b in _names(args):
+        rep = run_views(b, pdk, release=getattr(args, "release", False))
+        for m in rep["missing"]:
+            print(f"{b}: not made yet: {m}")
+        bad = [r for r in rep.get("model_compare", []) if not r["passed"]]
+        if "model_error" in rep:
+            failed.append(f"{b}: {rep['model_error']}")
+        elif bad:
+            failed.append(f"{b}: Verilog-A model outside tolerance: {bad[0]['quantity']}")
+        print(f"{b}: views in {BUILD.name}/views/{b}/ ({rep['elapsed_s']} s)")
+    if failed:
+        raise TigmoError("; ".join(failed))
+
+
+def cli_datasheet(args) -> None:
+    """`python -m tigmo datasheet [block]`: docs/datasheet_<block>.md and PNGs from the results."""
+    from tigmo.pdk import from_env
+    from tigmo.views.datasheet import generate
+    lyp = from_env().root / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
+    for b in _names(args):
+        print(f"{b}: wrote {generate(b, lyp=lyp).relative_to(ROOT)}")
