@@ -119,22 +119,43 @@ def _save(fig, path: Path) -> Path:
     return path
 
 
-def plot_vs_temp(spec: Spec, meas: list[dict], figure: str, char: dict | None, path: Path) -> Path | None:
-    """``figure`` against temperature for each corner (spec-check measurements at every supply),
-    with the views characterisation's finer tt curve when it has that output."""
+def temp_curves(extra: dict, figure: str) -> dict[str, list[tuple[float, float]]]:
+    """Finer curves of ``figure`` against temperature from a block's sim.json extras, if it keeps
+    them: ``extra['vs_temp'][figure][label][temp] = value`` or ``extra['hand'][corner][temp][figure]``."""
+    out = {}
+    for label, d in ((extra.get("vs_temp") or {}).get(figure) or {}).items():
+        out[label] = sorted((float(t), float(v)) for t, v in d.items() if v is not None)
+    for corner, d in (extra.get("hand") or {}).items():
+        pts = [(float(t), x.get(figure)) for t, x in d.items() if isinstance(x, dict)]
+        pts = sorted((t, float(v)) for t, v in pts if v is not None)
+        if pts:
+            out.setdefault(f"{corner} (sim.json)", pts)
+    return out
+
+
+def plot_vs_temp(spec: Spec, meas: list[dict], figure: str, char: dict | None, path: Path,
+                 curves: dict | None = None) -> Path | None:
+    """``figure`` against temperature for each corner (spec-check measurements at every supply,
+    markers), the block's finer curves (``curves``, lines) and the views characterisation's tt
+    curve (dashed) when it has that output."""
     pts = [m for m in meas if m["figure"] == figure and m.get("view", "schematic") == "schematic"
            and "temp" in m["cond"] and "mc" not in m["cond"] and not math.isnan(m["value"])]
-    if not pts:
+    if not pts and not curves:
         return None
     plt = _plt()
     fig, ax = plt.subplots(figsize=(6, 3.6))
+
+    def colour(corner: str) -> str:
+        return f"C{spec.corners.index(corner) % 10}" if corner in spec.corners else "0.4"
     corners = sorted({m["cond"]["corner"] for m in pts}, key=lambda c: spec.corners.index(c)
                      if c in spec.corners else 99)
     for c in corners:
         for v in sorted({m["cond"].get("vdd") for m in pts if m["cond"]["corner"] == c}):
             ps = sorted((m["cond"]["temp"], m["value"]) for m in pts if m["cond"]["corner"] == c
                         and m["cond"].get("vdd") == v)
-            ax.plot([t for t, _ in ps], [y for _, y in ps], "o-", ms=3, lw=0.8, label=f"{c} {v:g} V")
+            ax.plot([t for t, _ in ps], [y for _, y in ps], "o", ms=4, color=colour(c), label=f"{c} {v:g} V")
+    for label, ps in (curves or {}).items():
+        ax.plot([t for t, _ in ps], [y for _, y in ps], "-", lw=0.8, color=colour(label.split()[0]), label=label)
     if char and figure in char.get("op", {}):
         i = char["vdds"].index(char["v0"])
         ax.plot(char["temps"], [row[i] for row in char["op"][figure]], "k--", lw=0.8,
@@ -166,7 +187,13 @@ def plot_startup(char: dict, path: Path) -> Path:
     for ax, o in zip(axes[1:], outs):
         y = char["tran"][o["pin"]]
         scale, unit = (1, "V") if o["kind"] == "v" else (1e6, "uA")
-        ax.plot(t, [v * scale for v in y], lw=0.8)
+        ys = [v * scale for v in y]
+        ax.plot(t, ys, lw=0.8)
+        late = [v for tt, v in zip(char["tran"]["t"], ys) if tt > 2 * char["tran"]["t"][-1] / 100]
+        if late:  # the axis shows the output once vdd is up, not the load's push at t = 0
+            lo, hi = min(late), max(late)
+            pad = 0.1 * (hi - lo) or 0.05 * abs(hi) or 1e-3
+            ax.set_ylim(lo - pad, hi + pad)
         ax.set_ylabel(f"{o['pin']} ({unit})")
         ax.grid(True, lw=0.3)
     axes[-1].set_xlabel("time (us)")
@@ -289,7 +316,7 @@ def generate(block: str, src: Sources | None = None, docs: Path = ROOT / "docs",
     # plots
     L += ["", "## Plots", ""]
     key = key_figure or KEY_FIGURE.get(block)
-    p = plot_vs_temp(spec, meas, key, char, png(f"{key}_vs_temp")) if key else None
+    p = plot_vs_temp(spec, meas, key, char, png(f"{key}_vs_temp"), temp_curves(extra, key)) if key else None
     L.append(f"![{key} vs temperature]({p.name})" if p else f"- {key} vs temperature: not in the results.")
     samples = (extra.get("mc") or {}).get("samples")
     if samples and key:

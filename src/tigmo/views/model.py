@@ -429,9 +429,12 @@ def build_model(block: str, pins: list[str], netlist: Path, pdk: Pdk, outdir: Pa
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     key = _hash(netlist)
+    for stale in ("fit.json", "compare.json", "char_va.json", f"{block}_va.va", f"{block}_va.osdi"):
+        (outdir / stale).unlink(missing_ok=True)  # a failure below must not leave an older model behind
     cache = outdir / "char_tr.json"
     tr = json.loads(cache.read_text()) if cache.is_file() else None
     if tr is None or tr.get("key") != key:
+        cache.unlink(missing_ok=True)
         tr = characterise(block, pins, outs, netlist_dut(block, pins, netlist, block_nodeset(block)), pdk,
                           outdir / "run_tr", lib=lib, name="char_tr")
         tr["key"] = key
