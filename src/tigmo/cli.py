@@ -59,8 +59,17 @@ VERBS = {
 
 
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["gmid"]:  # the gm/ID layer has its own options
+        from tigmo.gmid import main_gmid
+        try:
+            return main_gmid(argv[1:])
+        except TigmoError as exc:
+            print(f"tigmo gmid: error: {exc}", file=sys.stderr)
+            return 1
     p = argparse.ArgumentParser(prog="python -m tigmo", description="Tigmo: size and sign off SKY130 bias and reference cells.")
     sub = p.add_subparsers(dest="verb", metavar="verb")
+    sub.add_parser("gmid", help="build the gm/ID tables (gmid --help for its options)", add_help=False)
     for name, (fn, helptext) in VERBS.items():
         sp = sub.add_parser(name, help=helptext, description=helptext)
         sp.add_argument("block", nargs="?", help="block name (cgm_bias, bandgap); all if omitted")

@@ -66,7 +66,8 @@ def run_deck(deck: str, workdir: Path, pdk: Pdk, name: str = "deck", timeout: fl
         raise TigmoError("required tool 'ngspice' not found on PATH")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(pdk.spinit, workdir / ".spiceinit")
+    # One OpenMP thread per ngspice: parallelism is over processes (OMP_NUM_THREADS is ignored).
+    (workdir / ".spiceinit").write_text(pdk.spinit.read_text() + "\nset num_threads=1\n")
     path = workdir / f"{name}.spice"
     path.write_text(deck)
     try:
@@ -94,7 +95,7 @@ def run_many(jobs: Iterable[tuple[str, Path, str]], pdk: Pdk, workers: int | Non
              progress=None) -> list[dict | SimError]:
     """Run (deck, workdir, name) jobs in parallel; a failure is returned in place, not raised."""
     jobs = list(jobs)
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0)) or 1
 
     def one(job):
         deck, wd, name = job

@@ -43,6 +43,22 @@ python -m tigmo check <block> [--short]   # benches -> spec check table
 - `tests/` (`tests/cases/` for inputs we write, `tests/fixtures/` for files from elsewhere).
 - Generated files go to `build/` (git-ignored): tables, decks, logs, GDS, reports.
 
+## gm/ID layer (`make gmid`, `python -m tigmo gmid`)
+Tables of sky130 nfet/pfet operating points over tt/ss/ff/sf/fs and -40/27/125 C, built by one
+ngspice process per (device, corner) in parallel, keyed by the models' content hash; details
+in `src/tigmo/gmid/README.md`. Measured on this machine (8 cores, shared with other jobs, load
+average 4-13 during the runs):
+- accuracy: 16 sized devices (NMOS/PMOS, tt/ss, three temperatures, L 0.15-20 um) against a
+  direct ngspice operating point: worst ID 0.52 %, gm 0.59 %, Vth 0.29 mV; the same check with
+  ss tables built from tt models fails all 7 ss devices (ID off by 26-135 %).
+- build of all 10 tables: 76-122 s wall with 10 ngspice processes; bare ngspice on the same
+  decks 75-124 s (identical runs scatter by +-30 % under the load, so the wall ratio, 0.84 and
+  0.98 in two rounds, cannot resolve the 10 % target); Tigmo's own work (rendering, reading
+  raw files, writing tables) is 6.5-7.8 s, 6-8 % of the raw ngspice time.
+- lookups: about 11,000/s by gm/ID and 25,000/s by VGS in a vectorised 10,000-point query.
+- devices are m fingers of one grid width (`w=<wf> m=<m>`): sky130's W bins make a 4 um finger
+  carry 12.3 % more than four 1 um fingers (ss, L = 1 um).
+
 ## Measured figures
 Only figures measured on this machine, with their corner, temperature and supply, appear here
 and in `docs/`. See `docs/milestone1.md` for the hand analysis and the device operating points
