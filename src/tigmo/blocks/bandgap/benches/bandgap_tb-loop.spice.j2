@@ -1,0 +1,17 @@
+* bandgap_tb-loop: loop gain of op-amp {{ probe }} by the Tian probe at its output; corner {{ corner }}
+.lib {{ lib }} {{ corner }}
+.param tian_v=0 tian_i=0
+Vdd vdd 0 {{ vdds[0] }}
+{{ dut }}
+.control
+foreach v {{ vdds | join(' ') }}
+  foreach t {{ temps | join(' ') }}
+{{ tian }}
+    echo "@@ pm $t $v $&{{ probe }}_pm"
+    echo "@@ fc $t $v $&{{ probe }}_fc"
+    echo "@@ gain $t $v $&{{ probe }}_gain"
+  end
+end
+echo "@@ done 1"
+.endc
+.end

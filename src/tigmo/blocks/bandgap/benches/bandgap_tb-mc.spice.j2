@@ -1,0 +1,21 @@
+* bandgap_tb-mc: {{ n }} Monte Carlo samples (process and mismatch), seed {{ seed }}, {{ temp }} C, {{ vdd }} V
+.lib {{ lib }} mc
+.param MC_MM_SWITCH=1
+Vdd vdd 0 {{ vdd }}
+{{ dut }}
+.control
+setseed {{ seed }}
+set temp = {{ temp }}
+let i = 0
+while i < {{ n }}
+  reset
+  op
+  let os = v(x1.x) - v(x1.e1)
+  echo "@@ vref $&v(vref)"
+  echo "@@ os $&os"
+  echo "@@ iref $&i(vo)"
+  let i = i + 1
+end
+echo "@@ done 1"
+.endc
+.end

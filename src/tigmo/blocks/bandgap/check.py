@@ -1,0 +1,406 @@
+"""Benches and spec check of the bandgap: `python -m tigmo sim|check bandgap [--short] [--corners c,..] [--mc N]`.
+
+Every bench runs the rendered netlist (build/bandgap/bandgap.spice, written by `size`) in the
+kit's corners; one ngspice process per (bench, corner), all in parallel. The measurements carry
+the spec row ids (specs/bandgap.toml) and follow each row's `measure` text:
+  vref       bandgap_tb-mc: mean -/+ 3 sigma at 27 C, 1.8 V; also the plain value at every corner point
+  drift      bandgap_tb-dc: box method over -40..125 C, per corner and supply
+  i_bandgap  bandgap_tb-dc: total vdd current (iref into 0.9 V included), worst over -40..125 C
+  t_startup  bandgap_tb-startup: 0 V ramps of 1 us and 1 ms with uic, vdd = 1.62 V to Vref within 1 %
+  psrr_1k    bandgap_tb-psrr: -20 log10 |dVref/dVdd| at 1 kHz
+  pm         bandgap_tb-loop: Tian probe at A1's and at A2's output, phase margin
+Line regulation, the PSRR curve and iref are recorded beside them (build/bandgap/sim.json).
+"""
+from __future__ import annotations
+
+import json
+import math
+import os
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from tigmo import TigmoError, hand
+from tigmo.bench import SHORT, histogram_png, mc_stats, tian_control
+from tigmo.blocks.bandgap.netlist import netlist as render_netlist
+from tigmo.blocks.bandgap.netlist import nodeset
+from tigmo.blocks.bandgap.conditions import DRIFT_TEMPS, SWEEPS, sweep_values
+from tigmo.check import all_passed, check, format_check, write_check
+from tigmo.pdk import Pdk
+from tigmo.spec import Spec, load_spec
+from tigmo.spice import SimError, render, run_many
+
+HERE = Path(__file__).parent
+BENCH = {p.name.split("-")[1].split(".")[0]: p.read_text() for p in (HERE / "benches").glob("bandgap_tb-*.spice.j2")}
+DUT = (HERE / "benches" / "_dut.spice.j2").read_text()
+BUILD = Path(__file__).resolve().parents[4] / "build" / "bandgap"
+RAMPS = (1e-6, 1e-3)
+SETTLE_WINDOW = 60e-6  # s simulated after vdd reaches its final value
+MC_SEED = 20261216
+MC_SHORT, MC_FULL = 30, 300
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What to run: corner -> [(temp, vdd)], Monte Carlo size and seed."""
+
+    groups: dict
+    mc: int
+    seed: int = MC_SEED
+
+    @classmethod
+    def from_args(cls, spec: Spec, short: bool = False, corners: str | None = None,
+                  mc: int | None = None) -> "Plan":
+        if short:
+            pts = list(SHORT)
+        else:
+            pts = [(c, t, v) for c in spec.corners for t in spec.temps for v in spec.supplies]
+        if corners:
+            want = [c.strip() for c in corners.split(",") if c.strip()]
+            bad = [c for c in want if c not in spec.corners]
+            if bad:
+                raise TigmoError(f"unknown corner '{bad[0]}' (known: {', '.join(spec.corners)})")
+            pts = [p for p in pts if p[0] in want]
+        groups: dict = {}
+        for c, t, v in pts:
+            groups.setdefault(c, []).append((t, v))
+        n = mc if mc is not None else (MC_SHORT if short else MC_FULL)
+        if n < 2:
+            raise TigmoError("--mc needs at least 2 samples")
+        return cls(groups, n)
+
+
+def _fmt(x: float) -> str:
+    return f"{x:g}"
+
+
+def _cond(corner, temp=None, vdd=None, **extra) -> dict:
+    c = {"corner": corner}
+    if temp is not None:
+        c["temp"] = float(temp)
+    if vdd is not None:
+        c["vdd"] = float(vdd)
+    c.update(extra)
+    return c
+
+
+def _m(figure, value, cond, error=None) -> dict:
+    v = float("nan") if value is None else float(value)
+    if error is None and math.isnan(v):
+        error = f"{figure}: no value"
+    return dict(figure=figure, value=v, view="schematic", cond=cond, error=error)
+
+
+def _series(res: dict, key: str) -> dict:
+    """{(t, v): value} from lines `@@ key t v value`."""
+    flat = res.get(key, [])
+    return {(flat[i], flat[i + 1]): flat[i + 2] for i in range(0, len(flat) - 2, 3)}
+
+
+class Runner:
+    """Render and run the benches for one netlist; collect measurements."""
+
+    def __init__(self, netlist_text: str, probe_netlists: dict, pdk: Pdk, workdir: Path, plan: Plan):
+        self.pdk, self.plan, self.wd = pdk, plan, Path(workdir)
+        self.wd.mkdir(parents=True, exist_ok=True)
+        (self.wd / "bandgap.cir").write_text(netlist_text)
+        for probe, text in probe_netlists.items():
+            (self.wd / f"bandgap_{probe}.cir").write_text(text)
+        self.jobs: list[tuple[str, Path, str]] = []
+        self.kinds: list[tuple] = []
+
+    def _dut(self, net: str, vdd: float, hints: bool = True) -> str:
+        """The DUT; `hints` adds the .nodeset (never in the start-up bench: with uic ngspice
+        would start the transient from those values instead of 0 V)."""
+        return render(DUT, netlist=str((self.wd / net).resolve()), nodeset=nodeset(vdd=vdd) if hints else "")
+
+    def _add(self, kind, key, deck, name):
+        self.jobs.append((deck, self.wd / name, name))
+        self.kinds.append((kind, key))
+
+    def queue(self) -> None:
+        lib = self.pdk.model_lib
+        for corner, pts in self.plan.groups.items():
+            vdds = sorted({v for _, v in pts})
+            self._add("dc", corner, render(BENCH["dc"], lib=lib, corner=corner, vdds=list(map(_fmt, vdds)),
+                                           sweeps=[(t, _fmt(a), _fmt(b)) for t, a, b in SWEEPS],
+                                           dut=self._dut("bandgap.cir", vdds[0])), f"dc_{corner}")
+            ptemps = sorted({t for t, _ in pts})
+            for probe, (drv, load) in (("a1", ("x1.pbo", "x1.pb")), ("a2", ("x1.pro", "x1.pr"))):
+                t = tian_control(drv, load, "v.x1.vtian", probe, fstart=1.0, fstop=100e6, ppd=20,
+                                 after_reset="set temp = $t\nalter vdd dc = $v\nop\necho \"@@ opv $t $v $&v(vref)\"")
+                self._add("loop", (corner, probe), render(
+                    BENCH["loop"], lib=lib, corner=corner, probe=probe, vdds=list(map(_fmt, vdds)),
+                    temps=list(map(_fmt, ptemps)), tian=t, dut=self._dut(f"bandgap_{probe}.cir", vdds[0])),
+                    f"loop_{probe}_{corner}")
+            self._add("psrr", corner, render(BENCH["psrr"], lib=lib, corner=corner, vdds=list(map(_fmt, vdds)),
+                                             temps=list(map(_fmt, ptemps)), dut=self._dut("bandgap.cir", vdds[0])),
+                      f"psrr_{corner}")
+            for ramp in RAMPS:
+                step = min(ramp / 20, 1e-6)
+                self._add("startup", (corner, ramp), render(
+                    BENCH["startup"], lib=lib, corner=corner, ramp=_fmt(ramp), vdds=list(map(_fmt, vdds)),
+                    temps=list(map(_fmt, ptemps)), step=_fmt(step), tstop=_fmt(ramp + SETTLE_WINDOW),
+                    dut=self._dut("bandgap.cir", vdds[0], hints=False)), f"startup_{corner}_{ramp:g}")
+        # Monte Carlo: split over the cores, one seed per chunk (seed, seed+1, ...): fixed and repeatable
+        chunks = max(1, min(os.cpu_count() or 1, self.plan.mc // 10))
+        sizes = [self.plan.mc // chunks + (1 if k < self.plan.mc % chunks else 0) for k in range(chunks)]
+        for k, n in enumerate(sizes):
+            self._add("mc", k, render(BENCH["mc"], lib=lib, n=n, seed=self.plan.seed + k, temp=27, vdd=1.8,
+                                      dut=self._dut("bandgap.cir", 1.8)), f"mc_{k}")
+
+    def run(self, progress=None) -> tuple[list[dict], dict]:
+        self.queue()
+        t0 = time.monotonic()
+        results = run_many(self.jobs, self.pdk, progress=progress)
+        meas, extra = [], {"elapsed_s": None, "line_reg_mV_per_V": {}, "iref": {}, "psrr_curve": {},
+                           "hand": {}, "mc": {}, "startup": {}}
+        mc_res = []
+        for (kind, key), res in zip(self.kinds, results):
+            getattr(self, f"_parse_{kind}")(key, res, meas, extra) if kind != "mc" else mc_res.append(res)
+        self._parse_mc(mc_res, meas, extra)
+        extra["elapsed_s"] = round(time.monotonic() - t0, 1)
+        return meas, extra
+
+    # --- parsers: a SimError becomes a failed measurement with its reason -----------------
+    def _parse_dc(self, corner, res, meas, extra):
+        pts = self.plan.groups[corner]
+        vdds = sorted({v for _, v in pts})
+        if isinstance(res, SimError):
+            for t, v in pts:
+                meas.append(_m("vref", None, _cond(corner, t, v), str(res)))
+            for v in vdds:
+                meas.append(_m("drift", None, _cond(corner, vdd=v), str(res)))
+                meas.append(_m("i_bandgap", None, _cond(corner, vdd=v), str(res)))
+            return
+        for v in vdds:
+            vref, idd = sweep_values(res, "vref", v), sweep_values(res, "idd", v)
+            # an operating point off the bandgap (vref outside 0.5 V .. vdd, supply current not
+            # positive) is a simulation that did not converge to this circuit's state: fail it
+            bad = [t for t in DRIFT_TEMPS if t not in vref or t not in idd or not 0.5 < vref[t] < v or idd[t] <= 0]
+            err = (f"dc {corner}/{v:g}V: no valid operating point at {', '.join(f'{t:g}' for t in bad)} C"
+                   if bad else None)
+            for t, vv in pts:
+                if vv == v:
+                    meas.append(_m("vref", vref.get(t), _cond(corner, t, v), err if t in bad else None))
+            vs = [vref.get(t, math.nan) for t in DRIFT_TEMPS]
+            meas.append(_m("drift", math.nan if bad else hand.box_drift_ppm(vs, list(DRIFT_TEMPS)),
+                           _cond(corner, vdd=v), err))
+            worst = max(DRIFT_TEMPS, key=lambda t: idd.get(t, -1.0))
+            meas.append(_m("i_bandgap", math.nan if bad else idd[worst], _cond(corner, worst, v), err))
+            iref = sweep_values(res, "iref", v)
+            extra["iref"][f"{corner}/{v:g}V"] = {f"{t:g}": iref.get(t) for t in DRIFT_TEMPS}
+            veb1, dveb = sweep_values(res, "veb1", v), sweep_values(res, "dveb", v)
+            extra["hand"][f"{corner}/{v:g}V"] = {f"{t:g}": dict(vref=vref.get(t), veb1=veb1.get(t), dveb=dveb.get(t))
+                                                 for t in DRIFT_TEMPS}
+            extra.setdefault("vref_t", {})[f"{corner}/{v:g}V"] = {f"{t:g}": vref.get(t) for t in DRIFT_TEMPS}
+        if len(vdds) > 1:
+            for t in sorted({t for t, _ in pts}):
+                a, b = sweep_values(res, "vref", vdds[0]).get(t), sweep_values(res, "vref", vdds[-1]).get(t)
+                if a is not None and b is not None:
+                    extra["line_reg_mV_per_V"][f"{corner}/{t:g}C"] = (b - a) / (vdds[-1] - vdds[0]) * 1e3
+
+    def _parse_loop(self, key, res, meas, extra):
+        corner, probe = key
+        for t, v in self.plan.groups[corner]:
+            cond = _cond(corner, t, v, loop=probe)
+            if isinstance(res, SimError):
+                meas.append(_m("pm", None, cond, str(res)))
+                continue
+            pm = _series(res, "pm").get((t, v))
+            err = _op_error(res, t, v, f"loop {probe} {corner}")
+            if err:
+                pm = math.nan
+            elif pm is not None and pm <= -999:
+                pm, err = math.nan, f"loop {probe} {corner}/{t:g}C/{v:g}V: |T| never crosses 1"
+            meas.append(_m("pm", pm, cond, err))
+            extra.setdefault("loop", {})[f"{probe}/{corner}/{t:g}C/{v:g}V"] = dict(
+                pm=pm, fc=_series(res, "fc").get((t, v)), gain_db=_series(res, "gain").get((t, v)))
+
+    def _parse_psrr(self, corner, res, meas, extra):
+        for t, v in self.plan.groups[corner]:
+            if isinstance(res, SimError):
+                meas.append(_m("psrr_1k", None, _cond(corner, t, v), str(res)))
+                continue
+            err = _op_error(res, t, v, f"psrr {corner}")
+            meas.append(_m("psrr_1k", math.nan if err else _series(res, "psrr_1k").get((t, v)), _cond(corner, t, v), err))
+            f, db = res.get(f"curve_f_{t:g}_{v:g}"), res.get(f"curve_db_{t:g}_{v:g}")
+            if f and db:
+                extra["psrr_curve"][f"{corner}/{t:g}C/{v:g}V"] = dict(f=f, db=db)
+
+    def _parse_startup(self, key, res, meas, extra):
+        corner, ramp = key
+        for t, v in self.plan.groups[corner]:
+            cond = _cond(corner, t, v, ramp=ramp)
+            if isinstance(res, SimError):
+                meas.append(_m("t_startup", None, cond, str(res)))
+                continue
+            final = _series(res, "final").get((t, v))
+            tt, vr = res.get(f"time_{t:g}_{v:g}"), res.get(f"vref_{t:g}_{v:g}")
+            val, err = settle_time(tt, vr, final, 1.62 / v * ramp)
+            if err:
+                err = f"startup {corner}/{t:g}C/{v:g}V ramp {ramp:g} s: {err}"
+            meas.append(_m("t_startup", val, cond, err))
+            extra["startup"][f"{corner}/{t:g}C/{v:g}V/{ramp:g}s"] = val
+
+    def _parse_mc(self, results, meas, extra):
+        cond = _cond("tt", 27.0, 1.8)
+        errs = [str(r) for r in results if isinstance(r, SimError)]
+        vals = [x for r in results if not isinstance(r, SimError) for x in r.get("vref", [])]
+        oss = [x for r in results if not isinstance(r, SimError) for x in r.get("os", [])]
+        if errs or len(vals) != self.plan.mc:
+            err = errs[0] if errs else f"Monte Carlo: {len(vals)} of {self.plan.mc} samples"
+            for tag in ("mean-3s", "mean+3s"):
+                meas.append(_m("vref", None, dict(cond, mc=f"{tag} n={self.plan.mc}"), err))
+            return
+        # a sample that converged to nonsense (not a bandgap) is a failure, not an outlier to drop
+        bad = [x for x in vals if not 0.5 < x < 2.0]
+        st = mc_stats(vals)
+        err = f"Monte Carlo: {len(bad)} samples off the operating point (e.g. {bad[0]:.3g} V)" if bad else None
+        meas.append(_m("vref", st["lo3"], dict(cond, mc=f"mean-3s n={st['n']}"), err))
+        meas.append(_m("vref", st["hi3"], dict(cond, mc=f"mean+3s n={st['n']}"), err))
+        extra["mc"] = dict(st, seed=self.plan.seed, offset_sigma=mc_stats(oss)["sigma"], samples=vals)
+
+
+def _op_error(res: dict, t: float, v: float, what: str) -> str | None:
+    """The reason an AC bench's operating point is not the bandgap's (vref outside 0.5 V..vdd)."""
+    ops = [x for (tt, vv), x in _series(res, "opv").items() if (tt, vv) == (t, v)]
+    if not ops:
+        return f"{what}/{t:g}C/{v:g}V: no operating point reported"
+    if not 0.5 < ops[0] < v:
+        return f"{what}/{t:g}C/{v:g}V: operating point vref = {ops[0]:.4g} V is not the bandgap's"
+    return None
+
+
+def settle_time(tt, vr, final, t_on) -> tuple[float, str | None]:
+    """Time from t_on (vdd reaching 1.62 V) until vref stays within 1 % of `final`."""
+    if not tt or not vr or final is None or len(tt) != len(vr):
+        return math.nan, "no waveform"
+    if not 0.5 < final < 2.0:
+        return math.nan, f"operating point {final:.3g} V is not a bandgap voltage"
+    band = 0.01 * final
+    last_out = None
+    for k in range(len(tt)):
+        if abs(vr[k] - final) > band:
+            last_out = k
+    if last_out == len(tt) - 1:
+        return math.nan, f"vref {vr[-1]:.4g} V not within 1 % of {final:.4g} V at {tt[-1] * 1e6:.0f} us"
+    t_set = tt[last_out + 1] if last_out is not None else tt[0]
+    return max(t_set - t_on, 0.0), None
+
+
+def _probe_netlists(text: str, p=None) -> dict:
+    """The Tian-probe variants of a netlist: from Params when given, else by editing the text
+    (the fault tests change the plain netlist; the probes are inserted the same way)."""
+    if p is not None:
+        return {pr: render_netlist(p, probe=pr) for pr in ("a1", "a2")}
+    return {pr: insert_probe(text, pr) for pr in ("a1", "a2")}
+
+
+def insert_probe(text: str, probe: str) -> str:
+    """Break the loop at A1's (pb) or A2's (pr) output in a rendered netlist: the op-amp's
+    output transistors and its compensation/start-up pull stay on the driver node <x>o, the
+    gates stay on <x>, and the Tian sources join them (as bandgap.spice.j2 renders it)."""
+    node, drivers = {"a1": ("pb", ("XMA1N", "XMA1LO", "XCC1 ", "XMS3")),
+                     "a2": ("pr", ("XMA2N ", "XMA2LO"))}[probe]
+    out = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and any(line.startswith(d) for d in drivers) and words[1] == node:
+            words[1] = node + "o"
+            line = " ".join(words)
+        out.append(line)
+        if line.startswith(".ends"):
+            out.insert(len(out) - 1, f"Vtian {node}o {node} dc 0 ac {{tian_v}}\nItian 0 {node} dc 0 ac {{tian_i}}")
+    return "\n".join(out) + "\n"
+
+
+def measure(text: str, pdk: Pdk, workdir: Path, plan: Plan, params=None, progress=None) -> tuple[list[dict], dict]:
+    """Run every bench on the netlist `text`; return (measurements, extra records)."""
+    return Runner(text, _probe_netlists(text, params), pdk, workdir, plan).run(progress)
+
+
+def _progress(name, res):
+    status = "FAILED: " + str(res) if isinstance(res, SimError) else "ok"
+    print(f"  [{name}] {status}", file=sys.stderr, flush=True)
+
+
+def _pictures(extra: dict, spec: Spec, outdir: Path) -> list[Path]:
+    out = []
+    if extra.get("mc", {}).get("samples"):
+        r = spec.row("vref")
+        out.append(histogram_png(extra["mc"]["samples"], outdir / "mc_vref.png",
+                                 f"bandgap Vref, tt 27 C 1.8 V, seed {extra['mc']['seed']}", "Vref (V)",
+                                 (r.min, r.max)))
+    if extra.get("psrr_curve"):
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        fig, ax = plt.subplots(figsize=(6, 3.6))
+        for k, c in extra["psrr_curve"].items():
+            ax.semilogx(c["f"], c["db"], label=k)
+        ax.axhline(spec.row("psrr_1k").min, color="r", ls=":", label="limit at 1 kHz")
+        ax.set_xlabel("frequency (Hz)")
+        ax.set_ylabel("PSRR (dB)")
+        ax.grid(True, which="both", lw=0.3)
+        ax.legend(fontsize=6)
+        fig.tight_layout()
+        fig.savefig(outdir / "psrr.png", dpi=110)
+        plt.close(fig)
+        out.append(outdir / "psrr.png")
+    return out
+
+
+def _load_netlist():
+    from tigmo.blocks.bandgap.size import load_params
+    p = load_params()
+    return render_netlist(p), p
+
+
+def sim(args, quiet: bool = False):
+    """Run the benches on build/bandgap's netlist; write build/bandgap/sim.json; return the data."""
+    from tigmo.pdk import from_env
+    spec = load_spec("bandgap")
+    plan = Plan.from_args(spec, args.short, args.corners, args.mc)
+    if getattr(args, "layout", False):
+        raise TigmoError("bandgap: no extracted layout to check yet")
+    text, p = _load_netlist()
+    n_decks = len(plan.groups) * 6 + 1
+    print(f"bandgap: {n_decks}+ decks, {sum(len(v) for v in plan.groups.values())} corner points, "
+          f"{plan.mc} Monte Carlo samples", file=sys.stderr, flush=True)
+    meas, extra = measure(text, from_env(), BUILD / "sim", plan, params=p, progress=_progress)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    pics = _pictures(extra, spec, BUILD)
+    (BUILD / "sim.json").write_text(json.dumps({"measurements": meas, "extra": extra}, indent=1, default=float))
+    if not quiet:
+        print(f"bandgap: {len(meas)} measurements in {extra['elapsed_s']} s -> {BUILD / 'sim.json'}; "
+              + ", ".join(str(p) for p in pics))
+    return spec, meas, extra
+
+
+def summary(extra: dict) -> str:
+    L = []
+    mc = extra.get("mc") or {}
+    if mc:
+        L.append(f"  Monte Carlo (tt, 27 C, 1.8 V, n={mc['n']}, seed {mc['seed']}): mean {mc['mean']:.5f} V, "
+                 f"sigma {mc['sigma'] * 1e3:.2f} mV, 3 sigma {3 * mc['sigma'] / mc['mean'] * 100:.2f} %, "
+                 f"op-amp offset sigma {mc['offset_sigma'] * 1e3:.3f} mV")
+    if extra.get("line_reg_mV_per_V"):
+        worst = max(extra["line_reg_mV_per_V"].items(), key=lambda kv: abs(kv[1]))
+        L.append(f"  line regulation: worst {worst[1]:.3f} mV/V at {worst[0]}")
+    iref = [(x, k, t) for k, d in extra.get("iref", {}).items() for t, x in d.items() if x is not None]
+    if iref:
+        lo, hi = min(iref), max(iref)
+        L.append(f"  iref into 0.9 V: {lo[0] * 1e6:.4f} uA ({lo[1]} {lo[2]} C) .. {hi[0] * 1e6:.4f} uA ({hi[1]} {hi[2]} C)")
+    return "\n".join(L)
+
+
+def main(args) -> None:
+    spec, meas, extra = sim(args, quiet=True)
+    rows = check(spec, meas)
+    write_check(BUILD / "check.json", rows, meas)
+    print(format_check(spec, rows))
+    print(summary(extra))
+    if not all_passed(spec, rows):
+        raise TigmoError("bandgap: spec check failed (rows marked FAIL above)")

@@ -1,0 +1,109 @@
+"""Generator parameters of the bandgap cell: frozen, typed, one short description per field.
+
+These are what `size` decides and the netlist template consumes; bench set-up (loads, sweeps,
+Monte Carlo counts) lives in the benches, never here.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+RES = "sky130_fd_pr__res_xhigh_po"
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One MOS device: m parallel columns, each a series stack of s units of w x l (um).
+
+    A stack of s units with tied gates acts as one device of length s*l; it is how a length
+    beyond the kit's longest bin (20 um for pfet_01v8_lvt) is made."""
+
+    model: str  # kit subcircuit name
+    w: float  # unit width, um
+    l: float  # unit length, um
+    m: int = 1  # parallel columns: netlisted as m= (scales the device) and mult= (the kit divides
+    #             the mismatch sigma by sqrt(mult), as for m independent layout fingers)
+    s: int = 1  # units in series per column
+
+    @property
+    def area(self) -> float:
+        """Gate area, um^2."""
+        return self.w * self.l * self.m * self.s
+
+
+@dataclass(frozen=True)
+class Res:
+    """An xhigh_po resistor built from n equal series segments of w x l (um)."""
+
+    w: float  # width, um
+    l: float  # length of one segment, um
+    n: int  # segments in series
+    ohms: float  # resistance at 27 C (tt), from the model card's head+body equation
+
+
+@dataclass(frozen=True)
+class Cap:
+    """A MIM capacitor (metal3-capm), w x l um."""
+
+    w: float
+    l: float
+    farads: float  # nominal, from the kit's area and perimeter coefficients
+
+
+@dataclass(frozen=True)
+class Params:
+    """Everything the netlist template needs. Names follow docs/bandgap.md's schematic."""
+
+    # -- core (REF:227-243): Vref = VEB1 + (R3/R2) dVEB
+    i_branch: float  # A, PTAT current per core branch at 27 C
+    k: float  # R3/R2
+    n_q2: int  # Q2 is n_q2 unit pnps in parallel (Q1 is one)
+    r1: Res  # R1 (vref to Q1's emitter e1) and R3 (vref to x) are two copies of this
+    r2: Res  # R2, from x to Q2's emitter e2
+    mp1: Mos  # PMOS source feeding vref (both branches), gate pb from op-amp A1
+    # -- op-amp A1 (low-Vt NMOS pair at e1/x, PMOS mirror), tail mirrored from MNB
+    a1_in: Mos  # input pair (each side)
+    a1_load: Mos  # PMOS mirror load (each side)
+    a1_tail: Mos  # tail NMOS, mirror of mnb
+    cc1: Cap  # compensation, pb to vdd
+    # -- bias: MPB copies MP1's gate into the NMOS diode MNB that biases both tails
+    mpb: Mos
+    rb: Res  # in series with MPB: caps the tail current (about (vdd - VGS)/RB) if pb is pulled low
+    mnb: Mos
+    # -- start-up: MS1 (gate at vref) feeds diode MSD; MS3 mirrors it to pull pb; MS2 (copy of MNB)
+    #    steals MS1's current once the core runs
+    ms1: Mos
+    ms2: Mos
+    msd: Mos
+    ms3: Mos
+    # -- Vref/R output (REF:245-249): A2 forces V(r) = Vref across RR through MR; MO = M x MR
+    a2_in: Mos
+    a2_load: Mos
+    a2_tail: Mos
+    cc2: Cap  # Miller compensation across MR (pr to r)
+    mr: Mos
+    mo: Mos
+    rr: Res
+    i_out: float  # A, nominal iref = (mo.m / mr.m) * Vref / RR
+
+    def to_json(self) -> str:
+        return json.dumps(asdict(self), indent=1)
+
+    @classmethod
+    def from_json(cls, text: str) -> "Params":
+        raw = json.loads(text)
+        kinds = {f.name: f.type for f in fields(cls)}
+        out = {}
+        for name, val in raw.items():
+            t = kinds[name]
+            out[name] = {"Mos": Mos, "Res": Res, "Cap": Cap}[t](**val) if t in ("Mos", "Res", "Cap") else val
+        return cls(**out)
+
+    def save(self, path: Path) -> None:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(self.to_json())

@@ -1,0 +1,468 @@
+"""`python -m tigmo size bandgap`: derive every device of the bandgap from the spec, the hand
+analysis and the gm/ID tables, then trim K once in simulation; write build/bandgap/.
+
+Order (docs/bandgap.md follows it):
+  1. hand analysis at the branch current (REF:196 with the simulated V_EB of the pnp_05v5 unit
+     and of the 1:8): K, R2 = dVEB/I, R1 = R3 = K R2;
+  2. mismatch budget: Vref's 3-sigma goal split into process, K (resistor ratio), pnp and op-amp
+     offset; the resistor width follows from the K share, the input pair's and the load's gate
+     areas from the offset share (offset multiplied by 1 + K, REF:243);
+  3. W/L: NMOS devices from the gm/ID tables (tigmo.gmid); the low-Vt devices, which the tables
+     do not hold, from an I-V sweep of the unit device (iv_curve), read the same way (gm/ID);
+  4. compensation from the loop's hand estimate; start-up, bias, output branch;
+  5. one simulated temperature sweep at tt, 1.8 V to centre K (the hand K assumes the textbook
+     curvature; docs/bandgap.md compares both).
+"""
+from __future__ import annotations
+
+import json
+import math
+import sys
+from dataclasses import asdict, dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from tigmo import TigmoError, hand
+from tigmo.blocks.bandgap.devices import (COX_LV, mim_farads, mim_side, snap, vth_mismatch,
+                                          xhigh_length, xhigh_ohms)
+from tigmo.blocks.bandgap.netlist import netlist, nodeset
+from tigmo.blocks.bandgap.params import MIM, NFET, PFET_LVT, Cap, Mos, Params, Res
+from tigmo.hand.pnp import pnp_veb
+from tigmo.pdk import PFET, Pdk
+from tigmo.spice import render, run_deck
+
+ROOT = Path(__file__).resolve().parents[4]
+BUILD = ROOT / "build" / "bandgap"
+NFET_LVT = "sky130_fd_pr__nfet_01v8_lvt"
+VDD_NOM, VDD_MIN, VDD_MAX = 1.8, 1.62, 1.98
+T_NOM = 27.0
+
+
+@dataclass(frozen=True)
+class Budget:
+    """Design choices that are not derived, each with its reason (docs/bandgap.md)."""
+
+    i_branch: float = 0.5e-6  # A per core branch at 27 C: 2 I + op-amps + output fit 4 uA at 125 C
+    i_tail1: float = 0.8e-6  # A1 tail: A1's mirror pole (gm_load / C_load) and slew rate on pb
+    i_nb: float = 0.1e-6  # bias diode current
+    i_tail2: float = 0.1e-6  # A2 tail (A2 only sets iref's accuracy)
+    i_out: float = 0.5e-6  # iref = Vref / RR, M = 1
+    i_startup: float = 2e-6  # start-up pull on pb while vref is low (MP1's gate is the big capacitor)
+    sigma_process: float = 2.6e-3  # V, Vref sigma from process variation alone (mc, mismatch off)
+    sigma_k: float = 2.0e-3  # V, share of the resistor ratio R3/R2
+    sigma_pnp: float = 1.2e-3  # V, share of the pnp mismatch (Is, beta), fixed by the kit
+    gmid_in: float = 22.0  # 1/V, A1 input pair: weak inversion, most gm per current
+    gmid_load: float = 8.0  # 1/V, A1 load: as strong as the headroom at 1.62 V, ss, -40 C allows
+    gmid_tail: float = 12.0  # 1/V, NMOS mirrors (tails, bias diode)
+    gmid_out: float = 10.0  # 1/V, MR/MO
+    gmid_mp1: float = 12.0  # 1/V, MP1: saturated with |VDS| = vdd - vref = 0.38 V at 1.62 V, 125 C
+    l_tail: float = 8.0  # um
+    l_out: float = 4.0  # um, MR/MO
+    l_max: float = 20.0  # um, longest bin of the low-Vt models: longer devices are stacks
+    r_width_out: float = 0.69  # um, RR (iref only; area over matching)
+    seg_max: float = 120.0  # um, longest resistor segment
+    fc1: float = 30e3  # Hz, A1 loop crossover goal: PM >= 55 deg with A1 mirror and vref poles
+    fc2: float = 150e3  # Hz, A2 loop crossover goal
+    trim_k: bool = True
+
+
+def _kit_width(w: float) -> float:
+    return snap(math.ceil(w / 0.01) * 0.01)
+
+
+def _res(ohms: float, w: float, seg_max: float) -> Res:
+    n = 1
+    while xhigh_length(ohms / n, w) > seg_max:
+        n += 1
+    l = xhigh_length(ohms / n, w)
+    return Res(w=w, l=l, n=n, ohms=n * xhigh_ohms(w, l))
+
+
+# --- I-V sweep of a unit device: the low-Vt flavours are not in the gm/ID tables ----------
+IV_DECK = """* I-V of {{ model }} w={{ w }} l={{ l }} x{{ s }} in series, |VDS| = {{ vds }} V, {{ temp }} C
+.lib {{ lib }} {{ corner }}
+.option temp={{ temp }}
+Vd d 0 {{ pol * vds }}
+Vg g 0 0
+{% for k in range(s) %}X{{ k }} {{ 'd' if k == 0 else 'n' ~ k }} g {{ '0' if k == s - 1 else 'n' ~ (k + 1) }} 0 {{ model }} w={{ w }} l={{ l }}
+{% endfor %}
+.control
+dc vg 0 {{ pol * 1.8 }} {{ pol * 0.005 }}
+let id = abs(i(vd))
+let vg = abs(v(g))
+echo @@ vgs $&vg
+echo @@ id $&id
+echo "@@ done 1"
+.endc
+.end
+"""
+
+
+@dataclass(frozen=True)
+class Curve:
+    """|ID|(|VGS|) of one unit (w, l, s in series) at |VDS|; gm/ID by differentiation."""
+
+    model: str
+    w: float
+    l: float
+    s: int
+    vgs: np.ndarray
+    id: np.ndarray
+
+    @property
+    def gm_id(self) -> np.ndarray:
+        return np.gradient(np.log(np.maximum(self.id, 1e-30)), self.vgs)
+
+    def at_gmid(self, target: float) -> tuple[float, float]:
+        """(ID of the unit, VGS) where gm/ID falls to `target` on the strong-inversion side."""
+        g = self.gm_id
+        k0 = int(np.argmax(g))
+        g, i, v = g[k0:], self.id[k0:], self.vgs[k0:]
+        if not g.min() <= target <= g.max():
+            raise TigmoError(f"gm/ID {target} outside {self.model} range {g.min():.1f}..{g.max():.1f}")
+        k = int(np.argmax(g <= target))
+        f = (g[k - 1] - target) / (g[k - 1] - g[k])
+        return float(np.exp((1 - f) * np.log(i[k - 1]) + f * np.log(i[k]))), float((1 - f) * v[k - 1] + f * v[k])
+
+
+def iv_curve(pdk: Pdk, workdir: Path, model: str, w: float, l: float, s: int = 1,
+             vds: float = 0.6, temp: float = T_NOM, corner: str = "tt") -> Curve:
+    pol = -1 if "pfet" in model else 1
+    deck = render(IV_DECK, model=model, w=w, l=l, s=s, vds=vds, temp=temp, lib=pdk.model_lib,
+                  corner=corner, pol=pol)
+    name = f"iv_{model.split('__')[-1]}_{w:g}x{l:g}x{s}"
+    r = run_deck(deck, workdir, pdk, name=name)
+    return Curve(model, w, l, s, np.array(r["vgs"]), np.array(r["id"]))
+
+
+def _stacked(pdk, wd, model, ident, gmid, area, w_unit, l_max) -> tuple[Mos, dict]:
+    """A device carrying `ident` at gm/ID = `gmid` with gate area about `area`: m columns of s
+    units of w_unit x l in series (s > 1 only when the length exceeds the longest bin).
+
+    W/L comes from the unit's I-V curve (current per square at that gm/ID); then
+    L_eff = sqrt(area / (W/L)) and W = (W/L) L_eff. A second sweep of the chosen unit (its
+    length, its stack) sets the column count for the exact current."""
+    j_sq = iv_curve(pdk, wd, model, w_unit, l_max).at_gmid(gmid)[0] * l_max / w_unit
+    wl = ident / j_sq
+    l_eff = math.sqrt(area / wl)
+    s = max(1, math.ceil(l_eff / l_max - 1e-9))
+    l = snap(l_eff / s)
+    w = wl * l_eff
+    if w < w_unit:
+        w_unit = snap(max(w, 0.42))
+    unit = iv_curve(pdk, wd, model, w_unit, l, s)
+    j, vgs = unit.at_gmid(gmid)
+    m = max(1, round(ident / j))
+    dev = Mos(model, w_unit, l, m, s)
+    return dev, dict(gm_id=gmid, vgs=vgs, id=m * j, area=dev.area, area_goal=area)
+
+
+def _at_length(pdk, wd, model, ident, gmid, l, w_unit) -> tuple[Mos, dict]:
+    """m columns of one w_unit x l device carrying `ident` at gm/ID = `gmid` (I-V sweep)."""
+    j, vgs = iv_curve(pdk, wd, model, w_unit, l).at_gmid(gmid)
+    m = max(1, round(ident / j))
+    dev = Mos(model, w_unit, l, m)
+    return dev, dict(gm_id=gmid, vgs=vgs, id=m * j, area=dev.area)
+
+
+def _nfet(tabs, ident, l, gmid, vds=0.3):
+    from tigmo.gmid.size import size_for
+    d = size_for(tabs, "nfet", "tt", T_NOM, l, ident, gm_id=gmid, vds=vds)
+    return Mos(NFET, d.wf, d.l, d.m), d
+
+
+def size(pdk: Pdk, workdir: Path, budget: Budget = Budget(), log=print) -> tuple[Params, dict]:
+    """Return the sized Params and a report dict (every derived number with its inputs)."""
+    from tigmo.gmid.lookup import lookup, tables
+    wd = Path(workdir)
+    rep: dict = {"budget": asdict(budget)}
+    b = budget
+    # 1. hand analysis at the branch current
+    sim = pnp_veb(pdk, wd / "hand", ie=b.i_branch, temps=(-40.0, 26.85, 125.0))
+    i0 = [round(t, 2) for t in sim["temp"]].index(26.85)
+    veb1, veb2 = sim["veb1"][i0], sim["veb2"][i0]
+    dveb = veb1 - veb2
+    k_hand = (hand.vref0() - veb1) / dveb  # (7.25) with the simulated dVEB (REF:196)
+    k_ideal = hand.k_bandgap(veb1, 8.0)
+    rep["hand"] = dict(veb1=veb1, dveb=dveb, dveb_ideal=hand.delta_vbe(8.0), k_hand=k_hand,
+                       k_ideal_dveb=k_ideal, vref0=hand.vref0(), i_branch=b.i_branch)
+    log(f"size bandgap: VEB1 {veb1 * 1e3:.1f} mV, dVEB {dveb * 1e3:.2f} mV at {b.i_branch * 1e6:g} uA, "
+        f"K = {k_hand:.3f} (REF:196)")
+
+    # 2. mismatch budget (goal: 3 sigma <= 1.5 % of 1.24 V)
+    from tigmo.spec import load_spec
+    spec = load_spec("bandgap")
+    row = spec.row("vref")
+    half = (row.goal_max - row.goal_min) / 2
+    sig_total = half / 3
+    sig_os_vref = math.sqrt(max(sig_total ** 2 - b.sigma_process ** 2 - b.sigma_k ** 2 - b.sigma_pnp ** 2, 0))
+    gain_os = 1 + k_hand  # REF:243: an offset at the op-amp inputs adds (1 + R3/R2) times to Vref
+    sig_os = sig_os_vref / gain_os
+    # the same split from the frozen limit (+/-3 %): the area the limit alone would ask for
+    sig_os_limit = math.sqrt(((row.max - row.min) / 6) ** 2 - b.sigma_process ** 2 - b.sigma_k ** 2
+                             - b.sigma_pnp ** 2) / gain_os
+    rep["budget_vref"] = dict(sigma_total_goal=sig_total, sigma_offset_vref=sig_os_vref,
+                              offset_gain=gain_os, sigma_offset=sig_os, sigma_offset_limit=sig_os_limit)
+    # resistors: K's relative sigma from its share; R2 dominates (fewest squares)
+    r2_ohm = dveb / b.i_branch
+    r3_ohm = k_hand * r2_ohm
+    sig_k_rel = b.sigma_k / (k_hand * dveb)
+    sq2, sq3 = r2_ohm / 2000.0, r3_ohm / 2000.0
+    w_r = _kit_width(0.0464 * math.sqrt(1 / sq2 + 1 / sq3) / sig_k_rel)
+    r1, r2 = _res(r3_ohm, w_r, b.seg_max), _res(r2_ohm, w_r, b.seg_max)
+    rep["resistors"] = dict(r2=r2.ohms, r3=r1.ohms, width=w_r, sigma_k_rel=sig_k_rel)
+    log(f"size bandgap: R2 {r2.ohms / 1e3:.1f} k, R1 = R3 {r1.ohms / 1e3:.1f} k, xhigh_po w = {w_r} um "
+        f"(sigma K {sig_k_rel * 100:.2f} %)")
+
+    # offset: half the variance to the pair, half to the loads
+    a_in, a_ld = vth_mismatch(pdk, NFET_LVT), vth_mismatch(pdk, PFET_LVT)  # V um, one device
+    s_each = sig_os / math.sqrt(2)
+    area_in = 2 * (a_in * 1e3) ** 2 / (s_each * 1e3) ** 2  # um^2, pair difference sqrt(2) A/sqrt(WL)
+    ratio = b.gmid_load / b.gmid_in  # load Vth mismatch enters as (gm_load / gm_in) dVth
+    area_ld = 2 * (ratio * a_ld * 1e3) ** 2 / (s_each * 1e3) ** 2
+    log(f"size bandgap: offset sigma {sig_os * 1e3:.3f} mV (x{gain_os:.1f} in Vref) -> input pair "
+        f"{area_in:.0f} um2, loads {area_ld:.0f} um2 each")
+
+    # 3. devices. A1 input pair and loads (low-Vt: I-V sweeps); units on the gm/ID grid widths
+    a1_in, rin = _stacked(pdk, wd / "iv", NFET_LVT, b.i_tail1 / 2, b.gmid_in, area_in, 4.0, b.l_max)
+    a1_ld, rld = _stacked(pdk, wd / "iv", PFET_LVT, b.i_tail1 / 2, b.gmid_load, area_ld, 4.0, b.l_max)
+    # MP1 at the longest single length (lowest gds: PSRR) and the inversion the headroom allows;
+    # its gate, tied to vdd through Cgs, is most of A1's compensation capacitance
+    mp1, rmp1 = _at_length(pdk, wd / "iv", PFET_LVT, 2 * b.i_branch, b.gmid_mp1, b.l_max, 4.0)
+    mpb = replace(mp1, m=max(1, round(mp1.m * b.i_nb / (2 * b.i_branch))))
+    rep["a1"] = dict(input=rin, load=rld, mp1=rmp1, mpb_m=mpb.m)
+
+    # NMOS from the gm/ID tables
+    tabs = tables([("nfet", "tt"), ("pfet", "tt")], pdk, progress=None)
+    mnb, dnb = _nfet(tabs, b.i_nb, b.l_tail, b.gmid_tail, vds=0.6)
+    unit = b.i_nb / mnb.m
+    a1_tail = replace(mnb, m=max(1, round(b.i_tail1 / unit)))
+    a2_tail = replace(mnb, m=max(1, round(b.i_tail2 / unit)))
+    # MS2 (4 x MNB) only has to hold s low against MS1's leakage: MS1 is a regular-Vt PMOS whose
+    # |VGS| = vdd - vref falls below its threshold as vref rises, which ends the kick by itself.
+    # A strong MS2 would end the kick early and leave a latch (vref ~0.5-0.75 V with A1 starved).
+    ms2 = replace(mnb, m=4 * mnb.m)
+    # A2: regular NMOS pair at vref (1.24 V); area for 1 mV (0.08 % of iref)
+    from tigmo.gmid.size import pick_length
+    d2 = pick_length(tabs, "nfet", "tt", T_NOM, b.i_tail2 / 2, gm_id=b.gmid_in - 4, vds=0.3,
+                     min_area=2 * (vth_mismatch(pdk, NFET) * 1e3 / 1.0) ** 2)
+    a2_in = Mos(NFET, d2.wf, d2.l, d2.m)
+    a2_ld, _ = _at_length(pdk, wd / "iv", PFET_LVT, b.i_tail2 / 2, b.gmid_load, b.l_max, 0.5)
+    # MR / MO (low-Vt, I-V sweep at L = l_out)
+    cmr = iv_curve(pdk, wd / "iv", PFET_LVT, 1.5, b.l_out)
+    jmr, _ = cmr.at_gmid(b.gmid_out)
+    mr = Mos(PFET_LVT, 1.5, b.l_out, max(1, round(b.i_out / jmr)))
+    mo = mr
+    gm_mr = b.gmid_out * b.i_out
+    # start-up: MS1 a regular PMOS (high Vt: off at |VGS| = vdd - vref), sized from the pfet table
+    tp = tabs[("pfet", "tt")]
+    l_s1 = 10.0
+    idw = float(lookup(tp, "id_w", temp=T_NOM, L=l_s1, wf=0.5, vds=0.9, vgs=VDD_MIN)["id_w"][0])
+    ms1 = Mos(PFET, 0.5, l_s1, max(1, round(b.i_startup / (idw * 0.5))))
+    idw_off = float(lookup(tp, "id_w", temp=T_NOM, L=l_s1, wf=0.5, vds=0.9, vgs=VDD_MAX - 1.2)["id_w"][0])
+    msd, _ = _nfet(tabs, b.i_startup, 4.0, 10.0, vds=0.6)
+    ms3 = msd
+    rep["startup"] = dict(ms1_on=ms1.m * 0.5 * idw, ms1_static_max=ms1.m * 0.5 * idw_off)
+
+    # 4. compensation. A1 loop (hand): T = gm_in * Rout ... ; crossover fc = gm_in g1 dbeta / (2 pi C_pb)
+    re = 0.02585 / b.i_branch
+    dbeta = (r2.ohms + re) / (r1.ohms + r2.ohms + re) - re / (r1.ohms + re)
+    r_vref = 1 / (1 / (r1.ohms + re) + 1 / (r1.ohms + r2.ohms + re) + 1 / 10e6)
+    g1 = b.gmid_mp1 * 2 * b.i_branch * r_vref
+    gm_in = b.gmid_in * b.i_tail1 / 2
+    c_pb = gm_in * g1 * dbeta / (2 * math.pi * b.fc1)
+    c_gate = COX_LV * (mp1.area + mpb.area) * 0.67
+    c1 = max(c_pb - c_gate, 0.1e-12)
+    s1 = mim_side(c1)
+    cc1 = Cap(s1, s1, mim_farads(s1, s1))
+    gm_a2 = (b.gmid_in - 4) * b.i_tail2 / 2
+    s2 = mim_side(max(gm_a2 / (2 * math.pi * b.fc2), 0.2e-12))
+    cc2 = Cap(s2, s2, mim_farads(s2, s2))
+    # no nulling resistor: its series node with CC2 has no DC path but one xhigh_po body, whose
+    # voltage coefficient let ngspice drift that node to a non-physical solution (seen at -40 C);
+    # the right-half-plane zero gm(MR)/CC2 lies above 5 x the crossover
+    rep["comp"] = dict(dbeta=dbeta, r_vref=r_vref, g1=g1, c_pb=c_pb, c_gate_mp1=c_gate, cc1=cc1.farads,
+                       cc2=cc2.farads, rhp_zero_hz=gm_mr / (2 * math.pi * cc2.farads))
+    # bias limiter and output resistor
+    rb = _res(0.2 / b.i_nb, 0.35, b.seg_max)
+    rr = _res(hand.vref0() / b.i_out, b.r_width_out, b.seg_max)
+    p = Params(i_branch=b.i_branch, k=r1.ohms / r2.ohms, n_q2=8, r1=r1, r2=r2, mp1=mp1,
+               a1_in=a1_in, a1_load=a1_ld, a1_tail=a1_tail, cc1=cc1,
+               mpb=mpb, rb=rb, mnb=mnb, ms1=ms1, ms2=ms2, msd=msd, ms3=ms3,
+               a2_in=a2_in, a2_load=a2_ld, a2_tail=a2_tail, cc2=cc2, mr=mr, mo=mo, rr=rr,
+               i_out=b.i_out)
+    # current budget (hand): PTAT parts scale with T, the output branch with Vref / RR
+    ptat = 2 * b.i_branch + b.i_tail1 + b.i_tail2 + b.i_nb
+    rep["current"] = dict(at27=ptat + 2 * b.i_out, at125=ptat * 398.15 / 300.15 + 2 * b.i_out)
+    # 5. trim K in simulation, then scale CC1 to the crossover goal (one Tian run each way)
+    rep["k"] = dict(hand=p.k)
+    if b.trim_k:
+        p, trim = trim_k(p, pdk, wd / "trim", log)
+        rep["k"].update(trim)
+        p, comp = tune_cc1(p, pdk, wd / "comp", b.fc1, log)
+        rep["comp"].update(comp)
+    return p, rep
+
+
+TRIM_DECK = """* K trim: Vref and dVEB over temperature at tt, 1.8 V (sweeps as bandgap_tb-dc)
+.lib {{ lib }} tt
+.option rshunt=1e12
+.include {{ netlist }}
+X1 vdd 0 vref iref bandgap
+Vdd vdd 0 1.8
+Vo iref 0 0.9
+Rl vref 0 10meg
+{{ nodeset }}
+.control
+{%- for tag, stop, step in sweeps %}
+dc temp 27 {{ stop }} {{ step }}
+let d = v(x1.x) - v(x1.e2)
+echo @@ v_{{ tag }}_1.8 $&v(vref)
+echo @@ d_{{ tag }}_1.8 $&d
+{%- endfor %}
+echo "@@ done 1"
+.endc
+.end
+"""
+
+
+def _drift_run(p: Params, pdk: Pdk, wd: Path, name: str) -> tuple[np.ndarray, np.ndarray]:
+    from tigmo.blocks.bandgap.conditions import DRIFT_TEMPS, SWEEPS, sweep_values
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / f"{name}.cir").write_text(netlist(p))
+    deck = render(TRIM_DECK, lib=pdk.model_lib, netlist=f"{name}.cir", nodeset=nodeset(),
+                  sweeps=[(t, f"{a:g}", f"{b:g}") for t, a, b in SWEEPS])
+    r = run_deck(deck, wd, pdk, name=name)
+    v, d = sweep_values(r, "v", 1.8), sweep_values(r, "d", 1.8)
+    if any(t not in v or not 0.5 < v[t] < 1.8 for t in DRIFT_TEMPS):
+        raise TigmoError(f"K trim: no valid operating point over temperature (log {wd / name}.log)")
+    return np.array([v[t] for t in DRIFT_TEMPS]), np.array([d[t] for t in DRIFT_TEMPS])
+
+
+def _with_k(p: Params, k: float, seg_max: float) -> Params:
+    r1 = _res(k * p.r2.ohms, p.r1.w, seg_max)
+    return replace(p, r1=r1, k=r1.ohms / p.r2.ohms)
+
+
+def trim_k(p: Params, pdk: Pdk, wd: Path, log=print) -> tuple[Params, dict]:
+    """Centre the box: choose K so that Vref(-40 C) = Vref(125 C) at tt, 1.8 V.
+
+    dVref/dK = V(x) - V(e2) = I R2 (REF:243), so one simulated sweep gives the correction;
+    a second sweep confirms it."""
+    from tigmo.blocks.bandgap.conditions import DRIFT_TEMPS
+    out = {}
+    for it in range(2):
+        v, d = _drift_run(p, pdk, wd, f"trim{it}")
+        drift = hand.box_drift_ppm(list(v), list(DRIFT_TEMPS))
+        out[f"drift_{it}"] = drift
+        out[f"k_{it}"] = p.k
+        dk = -(v[-1] - v[0]) / (d[-1] - d[0])
+        if it == 0:
+            log(f"size bandgap: hand K {p.k:.3f}: box drift {drift:.1f} ppm/C (tt, 1.8 V); "
+                f"trim dK = {dk:+.3f}")
+            p = _with_k(p, p.k + dk, Budget().seg_max)
+        else:
+            log(f"size bandgap: trimmed K {p.k:.3f}: box drift {drift:.1f} ppm/C (tt, 1.8 V)")
+    out["trimmed"] = p.k
+    return p, out
+
+
+def _loop_a1(p: Params, pdk: Pdk, wd: Path, name: str) -> dict:
+    from tigmo.bench import tian_control
+    wd.mkdir(parents=True, exist_ok=True)
+    (wd / f"{name}.cir").write_text(netlist(p, probe="a1"))
+    t = tian_control("x1.pbo", "x1.pb", "v.x1.vtian", "a1", after_reset="set temp = 27")
+    deck = render(LOOP_DECK, lib=pdk.model_lib, netlist=f"{name}.cir", nodeset=nodeset(), tian=t)
+    r = run_deck(deck, wd, pdk, name=name)
+    return dict(pm=r["pm"][0], fc=r["fc"][0])
+
+
+LOOP_DECK = """* A1 loop gain at tt, 27 C, 1.8 V (compensation check)
+.lib {{ lib }} tt
+.option rshunt=1e12
+.param tian_v=0 tian_i=0
+.include {{ netlist }}
+X1 vdd 0 vref iref bandgap
+Vdd vdd 0 1.8
+Vo iref 0 0.9
+Rl vref 0 10meg
+{{ nodeset }}
+.control
+{{ tian }}
+echo "@@ pm $&a1_pm"
+echo "@@ fc $&a1_fc"
+echo "@@ done 1"
+.endc
+.end
+"""
+
+
+def _cap(farads: float) -> Cap:
+    side = mim_side(max(farads, 0.1e-12))
+    return Cap(side, side, mim_farads(side, side))
+
+
+def tune_cc1(p: Params, pdk: Pdk, wd: Path, fc_goal: float, log=print) -> tuple[Params, dict]:
+    """Set CC1 so that A1's simulated crossover (tt, 27 C, 1.8 V) meets fc_goal.
+
+    fc = G / (C0 + CC1), with G and C0 (MP1's and MPB's gates and the rest of pb) unknown: two
+    Tian runs (CC1 from the hand estimate and CC1 at its minimum) give both, a third confirms."""
+    ca, cb = p.cc1.farads, _cap(0).farads
+    ra = _loop_a1(p, pdk, wd, "comp_a")
+    rb = _loop_a1(replace(p, cc1=_cap(0)), pdk, wd, "comp_b")
+    c0 = (ra["fc"] * ca - rb["fc"] * cb) / (rb["fc"] - ra["fc"])
+    g = ra["fc"] * (c0 + ca)
+    p = replace(p, cc1=_cap(g / fc_goal - c0))
+    rc = _loop_a1(p, pdk, wd, "comp_c")
+    log(f"size bandgap: A1 loop at tt: CC1 {ca * 1e12:.2f} pF (hand): fc {ra['fc'] / 1e3:.1f} kHz, "
+        f"PM {ra['pm']:.1f} deg; C0 = {c0 * 1e12:.2f} pF -> CC1 {p.cc1.farads * 1e12:.2f} pF: "
+        f"fc {rc['fc'] / 1e3:.1f} kHz, PM {rc['pm']:.1f} deg")
+    return p, dict(cc1_hand=ca, fc_hand=ra["fc"], pm_hand=ra["pm"], c0=c0, cc1=p.cc1.farads,
+                   fc=rc["fc"], pm=rc["pm"])
+
+
+def write(p: Params, rep: dict, outdir: Path = BUILD) -> None:
+    outdir.mkdir(parents=True, exist_ok=True)
+    p.save(outdir / "params.json")
+    (outdir / "bandgap.spice").write_text(netlist(p))
+    (outdir / "size_report.json").write_text(json.dumps(rep, indent=1, default=float))
+
+
+def load_params(outdir: Path = BUILD) -> Params:
+    path = outdir / "params.json"
+    if not path.is_file():
+        raise TigmoError(f"{path} missing: run `python -m tigmo size bandgap` first")
+    return Params.from_json(path.read_text())
+
+
+def report_text(p: Params, rep: dict) -> str:
+    h = rep["hand"]
+    L = [f"bandgap sizing (REF = ../shared/references/000_370b8aab0389cf4f.txt)",
+         f"  hand: VEB1 {h['veb1'] * 1e3:.1f} mV, dVEB(1:8) {h['dveb'] * 1e3:.2f} mV at {h['i_branch'] * 1e6:g} uA, "
+         f"K (REF:196, simulated dVEB) {h['k_hand']:.3f}",
+         f"  K used: {p.k:.3f}" + (f" (trimmed from {rep['k']['k_0']:.3f}: drift {rep['k']['drift_0']:.1f} -> "
+                                  f"{rep['k']['drift_1']:.1f} ppm/C at tt, 1.8 V)" if "k_0" in rep["k"] else ""),
+         f"  R2 {p.r2.ohms / 1e3:.1f} k ({p.r2.n} x {p.r2.w} x {p.r2.l} um), R1 = R3 {p.r1.ohms / 1e3:.1f} k "
+         f"({p.r1.n} x {p.r1.w} x {p.r1.l} um), xhigh_po",
+         f"  offset budget: sigma {rep['budget_vref']['sigma_offset'] * 1e3:.3f} mV (goal), "
+         f"{rep['budget_vref']['sigma_offset_limit'] * 1e3:.3f} mV (limit), x{rep['budget_vref']['offset_gain']:.2f} into Vref"]
+    for name in ("mp1", "a1_in", "a1_load", "a1_tail", "mpb", "mnb", "ms1", "ms2", "msd", "ms3",
+                 "a2_in", "a2_load", "a2_tail", "mr", "mo"):
+        d = getattr(p, name)
+        L.append(f"  {name:8s} {d.model.split('__')[-1]:14s} w={d.w:<5g} l={d.l:<6g} m={d.m:<3d} s={d.s}  "
+                 f"area {d.area:7.1f} um2")
+    L.append(f"  CC1 {p.cc1.farads * 1e12:.2f} pF, CC2 {p.cc2.farads * 1e12:.2f} pF, "
+             f"RB {p.rb.ohms / 1e6:.2f} M, RR {p.rr.ohms / 1e6:.3f} M")
+    L.append(f"  supply current (hand): {rep['current']['at27'] * 1e6:.2f} uA at 27 C, "
+             f"{rep['current']['at125'] * 1e6:.2f} uA at 125 C")
+    return "\n".join(L)
+
+
+def main(args) -> None:
+    from tigmo.pdk import from_env
+    pdk = from_env()
+    p, rep = size(pdk, BUILD / "size", log=lambda s: print(s, file=sys.stderr, flush=True))
+    write(p, rep)
+    print(report_text(p, rep))
+    print(f"wrote {BUILD / 'params.json'} and {BUILD / 'bandgap.spice'}")
