@@ -81,7 +81,8 @@ def test_characterisation_agrees_with_block_results(block, reports):
                 and "mc" not in c and set(c) == {"corner", "temp", "vdd"} and c["temp"] in tr["temps"]
                 and c["vdd"] in tr["vdds"]):
             got = tr["op"][m["figure"]][tr["temps"].index(c["temp"])][tr["vdds"].index(c["vdd"])]
-            assert got == pytest.approx(m["value"], rel=1e-4), (m["figure"], c)
+            # the block's benches run at ngspice's default RELTOL (1e-3), the characterisation at 1e-5
+            assert got == pytest.approx(m["value"], rel=1e-3), (m["figure"], c)
             n += 1
     if n == 0:
         pytest.skip(f"{block}: check.json has no tt output values to compare")

@@ -105,11 +105,7 @@ def numbers_differ(md: str, spec, chk: dict, comp: list | None, lef_ab) -> list[
                 if q != c["quantity"] or where != c["where"] or (ok == "PASS") != c["passed"]:
                     errs.append(f"model row {q!r} differs from compare.json")
         elif head[:2] == ["source", "sha256 (12)"]:
-            for cells in t[2:]:
-                path = ROOT / cells[0].strip("`")
-                import hashlib
-                if not path.is_file() or hashlib.sha256(path.read_bytes()).hexdigest()[:12] != cells[1].strip("`"):
-                    errs.append(f"source {cells[0]} changed since the datasheet was written")
+            pass  # provenance only: a rerun with equal numbers (new elapsed time, say) is no difference
         elif head[:2] == ["pin", "direction"]:
             pins = [(p["name"], p.get("dir", ""), p.get("desc", "")) for p in spec.pins]
             if [tuple(c) for c in t[2:]] != pins:
@@ -202,7 +198,7 @@ def test_case_datasheet_numbers_match_results(case):
     spec, src, md = case
     text = md.read_text()
     chk, comp, ab = _inputs(spec, src)
-    errs = [e for e in numbers_differ(text, spec, chk, comp, ab) if not e.startswith("source ")]
+    errs = numbers_differ(text, spec, chk, comp, ab)
     assert errs == []
     pngs = sorted(p.name for p in md.parent.glob("datasheet_views_ref_*.png"))
     assert pngs == ["datasheet_views_ref_layout.png", "datasheet_views_ref_psrr.png",

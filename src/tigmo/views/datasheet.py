@@ -67,7 +67,7 @@ class Sources:
         else:
             raise TigmoError(f"{block}: no check.json in results/{block}/ or build/{block}/: "
                              f"run `python -m tigmo check {block}` first")
-        views = root / "build" / "views" / block
+        views = next((v for v in (d / "views", root / "build" / "views" / block) if v.is_dir()), d / "views")
         gds = next((p for p in (d / "layout" / f"{block}.gds", d / f"{block}.gds",
                                 root / "build" / "layout" / block / f"{block}.gds") if p.is_file()), None)
         return cls(block, root / "specs", d / "check.json", d / "sim.json" if (d / "sim.json").is_file() else None,

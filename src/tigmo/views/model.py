@@ -36,8 +36,14 @@ T0, V0 = 27.0, 1.8
 RAMP = 1e-6  # s, vdd ramp from 0 V of the start-up transient
 T_WINDOW = 100e-6  # s simulated after the ramp
 AC_F = (10.0, 10e6)
+F_BAND = 100e3  # Hz, the supply coupling is fitted and held up to here (one pole; above it the
+# blocks' transfer has more poles and zeros than the model)
 SWEEP_STEP = 0.05  # V, turn-on sweep
 RSHUNT = ".option rshunt=1e12"  # as the blocks' benches: 1 pA/V to ground keeps every node defined
+# ngspice's default RELTOL (1e-3) gave sub-mV steps in the bandgap's Vref(T, VDD) and accepted false
+# operating points (mA of supply current, an internal node at -2 kV at -25 C/1.62 V); at 1e-5
+# the surface is smooth and every point physical. The fit needs the smooth surface.
+RELTOL = ".option reltol=1e-5"
 COEFS = ("c00", "c10", "c20", "c30", "c01", "c11", "c02")
 
 # Tolerances of the model against the transistor level over TEMPS x VDDS (and the other checks).
@@ -45,7 +51,7 @@ TOL = {
     "v_abs": 1e-3,  # V, voltage outputs at every (T, VDD)
     "i_rel": 0.01,  # relative, current outputs and supply current at every (T, VDD)
     "psrr_db_1k": 1.0,  # dB, |transfer| from vdd at 1 kHz
-    "psrr_db_band": 6.0,  # dB, |transfer| from 10 Hz to 1 MHz
+    "psrr_db_band": 3.0,  # dB, |transfer| from 10 Hz to F_BAND
     "t_startup_rel": 0.25,  # relative, start-up time (with an absolute floor below)
     "t_startup_abs": 1e-6,  # s
 }
@@ -103,7 +109,7 @@ def char_decks(block: str, pins: list[str], outs: tuple[Output, ...], dut: str, 
             "supply transfer, start-up (tt)"]
     if lib:
         head.append(f".lib {lib} tt")
-    head += [f"Vdd vdd 0 dc {V0:g} ac 1 pwl(0 0 {RAMP:g} {V0:g})", "Vss vss 0 0", RSHUNT, dut, *loads, ".control"]
+    head += [f"Vdd vdd 0 dc {V0:g} ac 1 pwl(0 0 {RAMP:g} {V0:g})", "Vss vss 0 0", RSHUNT, RELTOL, dut, *loads, ".control"]
     if osdi:
         head.append(f"pre_osdi {osdi}")
     # per temperature, two supply sweeps outward from V0: each starts from the operating point the
@@ -228,14 +234,33 @@ def _basis(dt: np.ndarray, dv: np.ndarray) -> np.ndarray:
     return np.stack([np.ones_like(dt), dt, dt ** 2, dt ** 3, dv, dt * dv, dv ** 2], axis=-1)
 
 
-def _fit_surface(grid, temps, vdds, en) -> tuple[dict, float]:
-    """Least squares of grid[t][v] / en(v) to the basis; returns coefficients and max |residual|."""
+def _fit_surface(grid, temps, vdds, en, c01: float | None = None) -> tuple[dict, float, tuple[float, float]]:
+    """Least squares of grid[t][v] / en(v) to the basis; returns coefficients, the largest
+    |residual| and the (T, VDD) where it is. ``c01`` given: the supply slope at (T0, V0) is held at
+    that value (the small-signal one, so DC and AC agree) and the other terms are fitted."""
     T, V = np.meshgrid(np.array(temps) - T0, np.array(vdds) - V0, indexing="ij")
-    y = np.array(grid, dtype=float) / np.array([en(v) for v in vdds])[None, :]
+    y = (np.array(grid, dtype=float) / np.array([en(v) for v in vdds])[None, :]).ravel()
     A = _basis(T.ravel(), V.ravel())
-    c, *_ = np.linalg.lstsq(A, y.ravel(), rcond=None)
-    res = np.abs(A @ c - y.ravel()).max()
-    return dict(zip(COEFS, (float(x) for x in c))), float(res)
+    if c01 is None:
+        c, *_ = np.linalg.lstsq(A, y, rcond=None)
+    else:
+        k = COEFS.index("c01")
+        rest = [i for i in range(len(COEFS)) if i != k]
+        cr, *_ = np.linalg.lstsq(A[:, rest], y - c01 * A[:, k], rcond=None)
+        c = np.zeros(len(COEFS))
+        c[rest], c[k] = cr, c01
+    r = np.abs(A @ c - y)
+    k = int(np.argmax(r))
+    where = (float(T.ravel()[k] + T0), float(V.ravel()[k] + V0))
+    return dict(zip(COEFS, (float(x) for x in c))), float(r[k]), where
+
+
+def _check_residual(name: str, res: float, where, scale: float, tol: float, unit: str) -> None:
+    """A point far off the smooth surface is an operating point to look at, not a model error."""
+    if res > tol * scale:
+        raise TigmoError(f"fit: {name} at {where[0]:g} C/{where[1]:g} V is {res:.3g} {unit} off a smooth "
+                         f"surface in T and VDD (limit {tol * scale:.3g} {unit}): check the transistor-level "
+                         "operating point there")
 
 
 def _turn_on(sweep_v, sweep_y, y_low: float) -> tuple[float, float]:
@@ -256,9 +281,9 @@ def _turn_on(sweep_v, sweep_y, y_low: float) -> tuple[float, float]:
 
 def _transfer_fit(f, h, a0: float) -> tuple[float, float, float]:
     """Fit H(f) = a0 + a1 (j f/fp) / (1 + j f/fp) to the measured complex transfer (log-magnitude
-    error below 1 MHz); returns a1, fp and the worst dB error."""
+    error up to F_BAND); returns a1, fp and the worst dB error."""
     f, h = np.asarray(f), np.asarray(h)
-    sel = f <= 1e6
+    sel = f <= F_BAND * 1.001
     f, h = f[sel], h[sel]
     best = None
     for fp in np.logspace(0, 8, 321):
@@ -280,7 +305,7 @@ def fit(rec: dict) -> dict:
     """Model parameters from a characterisation record (the transistor level's)."""
     outs = [Output(**o) for o in rec["outputs"]]
     temps, vdds = rec["temps"], rec["vdds"]
-    it0, iv0, ilow = temps.index(T0), vdds.index(V0), vdds.index(min(vdds))
+    it0, ilow = temps.index(T0), vdds.index(min(vdds))
     # turn-on from the output that turns on last
     ons = [_turn_on(rec["sweep"]["vdd"], rec["sweep"][o.pin], rec["op"][o.pin][it0][ilow]) for o in outs]
     von, vw = max(ons)
@@ -293,29 +318,23 @@ def fit(rec: dict) -> dict:
     p = {"block": rec["block"], "von": von, "vw": vw, "t0": T0, "v0": V0, "outputs": [], "residual": {}}
     idd = np.array(rec["op"]["idd"], dtype=float)
     iq = idd.copy()
-    a1s, fps, errs = {}, [], {}
     for o in outs:
-        coef, r = _fit_surface(rec["op"][o.pin], temps, vdds, en)
+        h = np.array(rec["ac"][o.pin]["re"]) + 1j * np.array(rec["ac"][o.pin]["im"])
+        a0 = float(np.real(h[0]))  # the small-signal supply slope at the lowest frequency (T0, V0)
+        coef, r, where = _fit_surface(rec["op"][o.pin], temps, vdds, en, c01=a0 / en(V0))
         p["residual"][o.pin] = r
+        if o.kind == "v":
+            _check_residual(o.pin, r, where, 1.0, TOL["v_abs"] / 2, "V")
+        else:
+            _check_residual(o.pin, r, where, abs(coef["c00"]), TOL["i_rel"] / 2, "A")
         if o.kind == "i" and o.ref == "vdd":
             iq -= np.array(rec["op"][o.pin], dtype=float)
-        a0 = coef["c01"] + coef["c11"] * 0.0  # d y / d vdd at (T0, V0)
-        h = np.array(rec["ac"][o.pin]["re"]) + 1j * np.array(rec["ac"][o.pin]["im"])
         a1, fp, err = _transfer_fit(rec["ac"]["f"], h, a0)
-        a1s[o.pin], errs[o.pin] = a1, err
-        fps.append((abs(a1) * (1 if o.kind == "v" else 1 / abs(coef["c00"])), fp))
-        p["outputs"].append(dict(asdict(o), unit=o.unit, load_text=o.load_text, coef=coef, a1=a1))
-    # one pole for the model: that of the output whose supply coupling is strongest (relative)
-    p["fp"] = max(fps)[1]
-    for o in p["outputs"]:
-        h = np.array(rec["ac"][o["pin"]]["re"]) + 1j * np.array(rec["ac"][o["pin"]]["im"])
-        f = np.asarray(rec["ac"]["f"])
-        g = (1j * f / p["fp"]) / (1 + 1j * f / p["fp"])
-        sel = f <= 1e6
-        w = 1 / np.maximum(np.abs(h[sel]), 1e-30)
-        num = np.real(np.sum(np.conj(g[sel] * w) * (h[sel] - o["coef"]["c01"]) * w))
-        o["a1"] = float(num / np.real(np.sum(np.abs(g[sel] * w) ** 2)))
-    p["iq"], p["residual"]["iq"] = _fit_surface(iq.tolist(), temps, vdds, en)
+        p["outputs"].append(dict(asdict(o), unit=o.unit, load_text=o.load_text, coef=coef, a1=a1, fp=fp,
+                                 transfer_fit_db=err))
+    p["iq"], p["residual"]["iq"], where = _fit_surface(iq.tolist(), temps, vdds, en)
+    _check_residual("quiescent supply current", p["residual"]["iq"], where, abs(p["iq"]["c00"]),
+                    TOL["i_rel"] / 2, "A")
     # start-up: the slowest output; en crosses 50 % when vdd crosses von during the ramp
     t_on = RAMP * min(vdds) / V0
     t_von = RAMP * von / V0
@@ -332,8 +351,9 @@ def render_va(params: dict, pins: list[str], fit_file: str = "fit.json") -> str:
     name = f"{params['block']}_va"
     return render(TEMPLATE.read_text(), name=name, block=params["block"], pins=pins, vdd="vdd", vss="vss",
                   outputs=params["outputs"], iq=params["iq"], von=params["von"], vw=params["vw"],
-                  tau=params["tau"], fp=params["fp"], t0=f"{T0:g}", v0=f"{V0:g}",
-                  temps=[f"{t:g}" for t in TEMPS], vdds=[f"{v:g}" for v in VDDS], fit_file=fit_file)
+                  tau=params["tau"], t0=f"{T0:g}", v0=f"{V0:g}",
+                  temps=[f"{t:g}" for t in TEMPS], vdds=[f"{v:g}" for v in VDDS], fit_file=fit_file,
+                  f_lo=_hz(AC_F[0]), f_hi=_hz(F_BAND))
 
 
 def compile_va(va: Path, osdi: Path | None = None, timeout: float = 120) -> Path:
@@ -389,10 +409,10 @@ def compare(tr: dict, va: dict, tol: dict = TOL) -> list[dict]:
         e1 = abs(_db(hv[k1]) - _db(ht[k1]))
         rows.append(dict(quantity=f"{o.pin} supply transfer at 1 kHz", error=e1, tol=tol["psrr_db_1k"], unit="dB",
                          where=_hz(f[k1]), passed=e1 <= tol["psrr_db_1k"]))
-        band = f <= 1e6
+        band = f <= F_BAND * 1.001
         eb = [abs(_db(hv[k]) - _db(ht[k])) for k in np.nonzero(band)[0]]
         kb = int(np.nonzero(band)[0][int(np.argmax(eb))])
-        rows.append(dict(quantity=f"{o.pin} supply transfer 10 Hz-1 MHz", error=max(eb), tol=tol["psrr_db_band"],
+        rows.append(dict(quantity=f"{o.pin} supply transfer {_hz(AC_F[0])}-{_hz(F_BAND)}", error=max(eb), tol=tol["psrr_db_band"],
                          unit="dB", where=_hz(f[kb]), passed=max(eb) <= tol["psrr_db_band"]))
         ta, tb = tr["t_startup"][o.pin], va["t_startup"][o.pin]
         lim_t = max(tol["t_startup_rel"] * ta, tol["t_startup_abs"])
