@@ -124,6 +124,9 @@ def run_views(block: str, pdk: Pdk, release: bool = False) -> dict:
     rep["symbol"] = str(sym)
     netlist = BUILD / block / f"{block}.spice"
     if netlist.is_file():
+        order = symbol.subckt_pins(netlist.read_text(), block)
+        if order != pins:  # the symbol netlists by position: the orders must be the same
+            raise TigmoError(f"{block}: spec pins {pins} are not in the .subckt's order {order}")
         chk = symbol_check(block, pins, sym, netlist, model.outputs_for(block), pdk, out / "symbol_tb")
         bad = symbol_agrees(chk["values"])
         if bad:
