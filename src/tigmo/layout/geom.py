@@ -76,6 +76,8 @@ class GroupClaim:
     name: str
     cell: str  # the placed device cell whose instances form the arrangement
     pattern: tuple[str, ...]
+    more_cells: tuple[str, ...] = ()  # further cells of the same arrangement (e.g. a segment
+    #                                   of another length in a resistor row)
 
 
 @dataclass
@@ -173,7 +175,8 @@ class Block:
             "rings": [{"net": r.net, "kind": r.kind,
                        "inner": [r.inner.left, r.inner.bottom, r.inner.right, r.inner.top]}
                       for r in self.rings],
-            "groups": [{"name": g.name, "cell": g.cell, "pattern": list(g.pattern)}
+            "groups": [{"name": g.name, "cell": g.cell, "pattern": list(g.pattern),
+                        **({"more_cells": list(g.more_cells)} if g.more_cells else {})}
                        for g in self.groups],
         }
 

@@ -34,19 +34,21 @@ def _dummy_unit(name: str, layout: db.Layout, tech: Tech) -> Block:
     return b
 
 
-def pnp_array(name: str = "pnp_1x8", dummies: bool = False, tech: Tech = SKY130) -> Block:
+def pnp_array(name: str = "pnp_1x8", dummies: bool = False, tech: Tech = SKY130,
+              layout: db.Layout | None = None) -> Block:
     """Draw the 1:8 array of W3p40L3p40 units in a 3 x 3 common-centroid core.
 
     Args:
         name: top cell name.
         dummies: add a border of 16 dummy units (5 x 5 in all), emitters tied to the base.
         tech: layer and rule table.
+        layout: layout to create the cells in (a new one if None).
 
     Returns:
         Block with pins E1 E8 B C; claims 9 (or 25) PNPs, a ring pair per unit and the
         group pattern BBB/BAB/BBB (A: the unit on E1, B: the eight on E8).
     """
-    top = new_block(name, ["E1", "E8", "B", "C"], tech=tech)
+    top = new_block(name, ["E1", "E8", "B", "C"], layout, tech)
     unit = pnp_unit(name=f"{name}_unit", layout=top.layout, tech=tech)
     geo = pnp_geometry(tech)
     size = geo["outline"].width()
@@ -104,3 +106,29 @@ def pnp_array(name: str = "pnp_1x8", dummies: bool = False, tech: Tech = SKY130)
     top.label("C", "met1", db.Box(pitch, 0, pitch + 400, RING_W))
     top.groups.append(GroupClaim("pnp_1x8", unit.name, ("BBB", "BAB", "BBB")))
     return top
+
+
+def pnp_exits(b: Block, dummies: bool = True, tech: Tech = SKY130) -> dict[str, tuple[int, int, str, str]]:
+    """Bring the nets of a :func:`pnp_array` block to its edges for a block-level router.
+
+    Draws a met3 stub from the E8 vertical of the left core column down to the bottom edge.
+    Returns net -> (x, y, layer, side) landing points in the array's coordinates: E1 on met3
+    at the top edge ("up"); E8 on met3, B on the met2 trunk and C on the collector mesh's
+    bottom band, all at the bottom ("down").
+    """
+    geo = pnp_geometry(tech)
+    pitch = geo["outline"].width() - RING_W
+    k = 1 if dummies else 0
+    n = 3 + 2 * k
+    ec = geo["emitter"].center()
+    x8, y8 = k * pitch + ec.x, k * pitch + ec.y  # core unit (0, 0)
+    wire(b, "met3", x8, RING_W // 2, x8, y8, M3_W)
+    xc = (k + 1) * pitch + ec.x
+    ytop = n * pitch + RING_W
+    bt = geo["base_inner"].top + RING_W // 2
+    xl = RING_W // 2 + 200
+    xcol = (k + 2) * pitch + ec.x  # on the bottom collector band, under the right core column
+    return {"E1": (xc, ytop - 250, "met3", "up"),
+            "E8": (x8, RING_W // 2 + 100, "met3", "down"),
+            "B": (xl, bt, "met2", "down"),
+            "C": (xcol, RING_W // 2, "met1", "down")}

@@ -29,6 +29,7 @@ TRACK_PITCH = 520  # met2 track pitch: a 370 nm via2 pad and a 140 nm space
 TRACK_MARGIN = 400  # channel edge to the first track centre
 VERT_W = 300  # met3 vertical width
 SPINE_PITCH = 800  # met3 spine pitch (a 490 nm pad and 300 nm space)
+SHORT_VERT = 1000  # verticals shorter than this are drawn as wide as the via pads
 
 
 @dataclass(frozen=True)
@@ -59,6 +60,46 @@ class RouteReport:
         return not self.failed
 
 
+CLASH_X = 790  # two met3 verticals (pads 490, space 300) closer than this in x must not overlap in y
+
+
+def plan_levels(entries: list[tuple[str, int, str]]) -> dict[str, int]:
+    """Track levels of one channel, bottom up, so that verticals entering from both sides never meet.
+
+    ``entries`` are (net, x, side) of the channel's pins, side "below" or "above" (the row the
+    pin's vertical comes from). A pin from below near (closer than CLASH_X in x) a pin of another
+    net from above needs its track two levels lower than the other's, so the two verticals and
+    their pads stay clear. Levels are distinct per net; unused levels are left empty.
+
+    Raises TigmoError on a cycle of such constraints (two nets each above the other).
+    """
+    first: dict[str, int] = {}
+    for n, x, _ in entries:
+        first[n] = min(first.get(n, x), x)
+    below = [(n, x) for n, x, s in entries if s == "below"]
+    above = [(n, x) for n, x, s in entries if s == "above"]
+    preds: dict[str, set[str]] = {n: set() for n in first}
+    for nb, xb in below:
+        for na, xa in above:
+            if nb != na and abs(xb - xa) < CLASH_X:
+                preds[na].add(nb)
+    levels: dict[str, int] = {}
+    used: set[int] = set()
+    todo = set(first)
+    while todo:
+        ready = sorted((n for n in todo if preds[n] <= set(levels)), key=lambda n: (first[n], n))
+        if not ready:
+            raise TigmoError("channel needs a net both above and below another: " + ", ".join(sorted(todo)))
+        n = ready[0]
+        lvl = max([levels[p] + 2 for p in preds[n]] + [0])
+        while lvl in used:
+            lvl += 1
+        levels[n] = lvl
+        used.add(lvl)
+        todo.discard(n)
+    return levels
+
+
 def channel_height(n_tracks: int) -> int:
     """Channel height (nm) that holds ``n_tracks`` tracks with their margins."""
     return 2 * TRACK_MARGIN + max(0, n_tracks - 1) * TRACK_PITCH
@@ -83,7 +124,9 @@ def _wire_box(x0: int, y0: int, x1: int, y1: int, w: int) -> db.Box:
     return db.Box(min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
 
 
-def route(b: Block, pins: list[Pin], channels: list[tuple[int, int]], spine_x: int) -> RouteReport:
+def route(b: Block, pins: list[Pin], channels: list[tuple[int, int]], spine_x: int,
+          pack: bool = False, extend: dict[str, tuple[int, ...]] | None = None,
+          levels: dict[int, dict[str, int]] | None = None) -> RouteReport:
     """Route ``pins`` into ``b`` through ``channels`` ((y0, y1) each, nm).
 
     Args:
@@ -91,6 +134,12 @@ def route(b: Block, pins: list[Pin], channels: list[tuple[int, int]], spine_x: i
         pins: pins of all nets (see :class:`Pin`).
         channels: free horizontal strips, indexed by ``Pin.channel``.
         spine_x: x (nm) of the first spine; further spines go left by SPINE_PITCH.
+        pack: share a spine column between nets whose vertical spans do not meet (a whole
+            block's many short spines), instead of one column per net.
+        extend: net -> y values (nm) its spine must also reach (e.g. the block's top edge for
+            a pin); such a net gets a spine even if it uses one channel only.
+        levels: channel -> net -> track level (from :func:`plan_levels`) instead of one track
+            per net in order of first pin x.
 
     Returns:
         RouteReport; nets in ``failed`` were not drawn at all.
@@ -110,21 +159,45 @@ def route(b: Block, pins: list[Pin], channels: list[tuple[int, int]], spine_x: i
         y0, y1 = channels[ch]
         order = sorted((n for n in nets if n not in bad), key=lambda n: min(p.x for p in nets[n]))
         cap = (y1 - y0 - 2 * TRACK_MARGIN) // TRACK_PITCH + 1 if y1 - y0 >= 2 * TRACK_MARGIN else 0
+        lv = (levels or {}).get(ch)
         for i, net in enumerate(order):
+            if lv is not None:
+                if net not in lv:
+                    rep.failed.append((net, f"channel {ch} has no track level for it"))
+                    bad.add(net)
+                    continue
+                i = lv[net]
             if i >= cap:
                 rep.failed.append((net, f"channel {ch} full ({cap} tracks)"))
                 bad.add(net)
                 continue
             rep.tracks[(ch, net)] = y0 + TRACK_MARGIN + i * TRACK_PITCH
-    # 2. spines for nets in several channels without a band
+    # 2. spines for nets in several channels without a band (and for nets in ``extend``)
     all_nets = sorted({p.net for p in pins} - bad, key=lambda n: min(p.x for p in pins if p.net == n))
-    k = 0
+    extend = dict(extend or {})
+    need = []
     for net in all_nets:
         chans = {c for (c, n) in rep.tracks if n == net}
         has_band = any(p.y is None for p in pins if p.net == net)
-        if len(chans) > 1 and not has_band:
+        if (len(chans) > 1 and not has_band) or net in extend:
+            need.append(net)
+    if not pack:
+        for k, net in enumerate(need):
             rep.spines[net] = spine_x - k * SPINE_PITCH
-            k += 1
+    else:  # left-edge interval packing: nets whose spans do not meet share a column
+        span = {}
+        for net in need:
+            ys = [ty for (c, n), ty in rep.tracks.items() if n == net] + list(extend.get(net, ()))
+            span[net] = (min(ys), max(ys))
+        ends: list[int] = []  # per column, the top of its last spine
+        for net in sorted(need, key=lambda n: span[n]):
+            lo, hi = span[net]
+            col = next((i for i, e in enumerate(ends) if e + SPINE_PITCH <= lo), None)
+            if col is None:
+                ends.append(hi)
+                col = len(ends) - 1
+            ends[col] = hi
+            rep.spines[net] = spine_x - col * SPINE_PITCH
     # 3. build each net's shapes, check them, draw them
     obstacles = {L: db.Region(b.cell.begin_shapes_rec(b.li(L))).merged() for L in ("met2", "met3")}
     drawn: dict[str, dict[str, db.Region]] = {}
@@ -147,12 +220,14 @@ def route(b: Block, pins: list[Pin], channels: list[tuple[int, int]], spine_x: i
                     continue
                 own_pts.append((p.layer, db.Point(p.x, p.y)))
                 shapes += _shapes_stack(b, p.x, p.y, p.layer, "met3")
-                shapes.append(("met3", _wire_box(p.x, p.y, p.x, ty, VERT_W)))
+                # a short vertical is as wide as its pads: no notch between two close pads
+                vw = VERT_W if abs(p.y - ty) >= SHORT_VERT else 2 * pad_half(b, "met3")[0]
+                shapes.append(("met3", _wire_box(p.x, p.y, p.x, ty, vw)))
                 shapes += _shapes_stack(b, p.x, ty, "met2", "met3")
             if net in rep.spines:
                 shapes += _shapes_stack(b, rep.spines[net], ty, "met2", "met3")
         if net in rep.spines:
-            tys = [ty for (c, n), ty in rep.tracks.items() if n == net]
+            tys = [ty for (c, n), ty in rep.tracks.items() if n == net] + list(extend.get(net, ()))
             shapes.append(("met3", _wire_box(rep.spines[net], min(tys), rep.spines[net], max(tys), VERT_W)))
         mine = {L: db.Region([bx for l2, bx in shapes if l2 == L]).merged() for L in ("met2", "met3")}
         clash = _clash(net, mine, drawn, obstacles, own_pts, space)

@@ -40,6 +40,12 @@ _LAYERS: dict[str, tuple[int, int]] = {
     "met3": (70, 20),
     "met3.label": (70, 5),
     "met3.pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4.label": (71, 5),
+    "met4.pin": (71, 16),
+    "capm": (89, 44),  # MIM capacitor top plate marker (Magic: mimcap over metal3)
+    "lvtn": (125, 44),  # low-Vt implant (nfet/pfet_01v8_lvt)
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -109,6 +115,26 @@ _RULES: dict[str, int] = {
     "m3.width": 300,
     "m3.space": 300,
     "m3.area": 240000,
+    # via3 / met4
+    "via3.size": 200,
+    "via3.space": 200,
+    "m3.via3_enc": 90,  # via3.4 (0.06) and via3.5 (0.09 on two adjacent sides): 0.09 all round
+    "m4.via3_enc": 65,
+    "m4.width": 300,
+    "m4.space": 300,
+    "m4.area": 240000,
+    # MIM capacitor (cap_mim_m3_1): capm over a met3 bottom plate, via3 to a met4 top plate
+    "capm.width": 1000,
+    "capm.m3_enc": 140,  # capm.3
+    "capm.via3_enc": 140,  # capm.4
+    "capm.via3_space": 140,  # capm.5 (via3 outside the cap)
+    "capm.m3_space": 1340,  # Magic capm.11: capm to unrelated met3 (KLayout capm.2b_a: plate + 1.2)
+    "capm.via2_space": 100,  # capm.8
+    # low-Vt implant
+    "lvtn.width": 380,
+    "lvtn.space": 380,
+    "lvtn.gate_enc": 180,  # as Magic writes it (grow 180 round the lvt fet)
+    "lvtn.fet_space": 360,  # lvtn.3a: to a standard-Vt gate
     # wells and implants
     "nwell.width": 840,
     "nwell.space": 1270,

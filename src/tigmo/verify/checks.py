@@ -189,7 +189,7 @@ def symmetry_check(gds: Path, top: str, claims: dict[str, Any], tol_um: float = 
     if not groups:
         errors.append("no matched group claimed")
     for gc in groups:
-        insts = _instances(ly, cell, gc["cell"])
+        insts = [i for c in [gc["cell"], *gc.get("more_cells", [])] for i in _instances(ly, cell, c)]
         tag = f"{gc['name']}"
         if not insts:
             errors.append(f"{tag}: no instance of {gc['cell']}")
@@ -197,7 +197,7 @@ def symmetry_check(gds: Path, top: str, claims: dict[str, Any], tol_um: float = 
         # pattern: rows bottom to top, columns left to right
         rows: list[list[tuple[str, str, db.DPoint]]] = []
         for it in sorted(insts, key=lambda i: (i[2].y, i[2].x)):
-            if rows and abs(rows[-1][0][2].y - it[2].y) < 1e-4:
+            if rows and abs(rows[-1][0][2].y - it[2].y) <= tol_um + 1e-9:  # one row within a grid step
                 rows[-1].append(it)
             else:
                 rows.append([it])

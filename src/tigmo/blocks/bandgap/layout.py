@@ -1,0 +1,66 @@
+"""Layout of the bandgap from its sizing: `python -m tigmo layout bandgap`.
+
+Reads build/bandgap/bandgap.spice (written by `size`), draws the block with
+tigmo.layout.assemble and signs it off (KLayout and Magic DRC, LVS against the sized
+schematic, rings, symmetry) into build/bandgap/layout/. What goes where is decided here; every
+size comes from the sized netlist.
+
+Floorplan, bottom to top:
+  band 0  n-MOS: A1's low-Vt input pair (common centroid), A2's pair, the start-up mirror;
+          the start-up MS1 in its own n-well beside them
+  band 1  n-MOS bias mirror (MA1T : MNB : MS2 in common centroid, MA2T beside), the 1:8 PNP
+          array with its dummy border, CC2
+  band 2  resistor bank: R1 / R3 / R2 in one common-centroid row, RR, RB; CC1 over the bodies
+  band 3  p-MOS (one n-well, vdd): MP1 : MPB mirror, A1's split-stack load, A2's load, MR : MO
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+from tigmo import TigmoError
+from tigmo.layout.assemble import (Band, CapItem, Floorplan, Group, MosSection, PnpItem, ResBank,
+                                   ResGroup)
+from tigmo.layout.schematic import Schematic
+
+BLOCK = "bandgap"
+
+
+def floorplan(sch: Schematic) -> Floorplan:
+    """The bandgap's floorplan; the resistor pitch under CC1 follows from the sized cap."""
+    cc1 = sch.caps["CC1"]
+    main = sum(sch.chains[n].n for n in ("R1", "R3", "R2")) + 2  # with the two dummies
+    rr = sch.chains["RR"]
+    rr_span = (rr.n + 2) * max(0.8, math.ceil((rr.w + 0.21) * 100) / 100) + 1.5
+    # the cap (plus plate, margins and the 1.5 um clearance to RB's short heads) over R*/RR
+    pitch = max(0.0, (cc1.w + 0.4 + 0.6 + 4.5 - rr_span) / main)
+    pitch = math.ceil(pitch * 100) / 100
+    return Floorplan(BLOCK, (
+        Band((MosSection("n_amp", (
+            Group("a1_pair", (("A", "MA1P"), ("B", "MA1N")), cols=4),
+            Group("a2_pair", (("A", "MA2P"), ("B", "MA2N")), cols=2, matched=False),
+            Group("start", (("A", "MSD"), ("B", "MS3")), cols=4, beside=True),
+        )), MosSection("p_start", (
+            Group("ms1", (("A", "MS1"),), cols=2, matched=False),
+        )))),
+        Band((MosSection("n_bias", (
+            Group("tails", (("A", "MA1T"), ("B", "MNB"), ("C", "MS2")), cols=5),
+            Group("a2_tail", (("A", "MA2T"),), cols=1, matched=False, beside=True),
+        )), PnpItem("pnp"), CapItem("CC2"))),
+        Band((ResBank("rbank", (
+            ResGroup("core", (("A", "R1"), ("B", "R3"), ("C", "R2")), pitch=pitch),
+            ResGroup("rr", (("A", "RR"),), matched=False),
+            ResGroup("rb", (("A", "RB"),), matched=False),
+        ), caps=("CC1",)),)),
+        Band((MosSection("p", (
+            Group("mirror", (("A", "MP1"), ("B", "MPB")), cols=5),
+            Group("a1_load", (("A", "MA1LD"), ("B", "MA1LO")), cols=6),
+            Group("a2_load", (("A", "MA2LD"), ("B", "MA2LO")), cols=4),
+            Group("out", (("A", "MR"), ("B", "MO")), cols=4, beside=True),
+        )),)),
+    ))
+
+
+def main(args) -> None:
+    from tigmo.layout_flow import run_layout
+    run_layout(BLOCK, floorplan, args)

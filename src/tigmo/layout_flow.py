@@ -1,0 +1,85 @@
+"""`python -m tigmo layout <block>`: generate a block's layout from its sizing and sign it off.
+
+Reads build/<block>/<block>.spice (written by `python -m tigmo size <block>`), builds the layout
+with tigmo.layout.assemble and the block's floorplan (tigmo.blocks.<block>.layout), and writes
+into build/<block>/layout/:
+  <block>.gds            the layout (hierarchical; instance properties name the units)
+  <block>.spice          the netlist the generator claims (units and dummies)
+  <block>.lvs.spice      the sized schematic as LVS compares it (dummies added, see assemble)
+  <block>.claims.json    guard rings and matched groups for the ring and symmetry checks
+  signoff.json, layout.json (area, bounding box, check results, run times)
+Sign-off: KLayout sky130A_mr.drc (feol, beol, offgrid), Magic drc(full), Magic extraction and
+netgen LVS against <block>.lvs.spice, ring and symmetry checks. Nothing is waived.
+"""
+from __future__ import annotations
+
+import json
+import sys
+import time
+from pathlib import Path
+from typing import Callable
+
+from tigmo import TigmoError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+
+def layout_dir(block: str) -> Path:
+    return ROOT / "build" / block / "layout"
+
+
+def schematic_path(block: str) -> Path:
+    p = ROOT / "build" / block / f"{block}.spice"
+    if not p.is_file():
+        raise TigmoError(f"{p} missing: run `python -m tigmo size {block}` first")
+    return p
+
+
+def generate(block: str, floorplan: Callable, outdir: Path | None = None, schematic: Path | None = None):
+    """Build the layout from the sized netlist and write it; returns (Built, paths dict)."""
+    from tigmo.layout.assemble import build
+    from tigmo.layout.schematic import read_schematic
+
+    outdir = Path(outdir or layout_dir(block))
+    sch = read_schematic(Path(schematic or schematic_path(block)))
+    built = build(sch, floorplan(sch))
+    gds, spice = built.block.write(outdir)
+    ref = outdir / f"{block}.lvs.spice"
+    ref.write_text(built.lvs_reference)
+    return built, {"gds": gds, "claimed": spice, "reference": ref,
+                   "claims": outdir / f"{block}.claims.json", "dir": outdir}
+
+
+def signoff_block(block: str, paths: dict, jobs: int = 3):
+    """Run every check on the written layout against the LVS reference."""
+    from tigmo.pdk import from_env
+    from tigmo.verify.signoff import signoff_files
+
+    return signoff_files(paths["gds"], paths["reference"], paths["claims"], block, paths["dir"],
+                         from_env(), jobs=jobs)
+
+
+def run_layout(block: str, floorplan: Callable, args=None) -> dict:
+    """Generate, sign off, print and record; a TigmoError if any check fails."""
+    t0 = time.monotonic()
+    print(f"{block}: generating the layout from {schematic_path(block)}", file=sys.stderr, flush=True)
+    built, paths = generate(block, floorplan)
+    t1 = time.monotonic()
+    x0, y0, x1, y1 = built.bbox_um
+    print(f"{block}: {x1 - x0:.2f} x {y1 - y0:.2f} um = {built.area_um2:.0f} um2, "
+          f"{len(built.block.devices)} devices ({built.dummies} dummies), {t1 - t0:.1f} s; signing off ...",
+          file=sys.stderr, flush=True)
+    s = signoff_block(block, paths)
+    print(s.summary())
+    rec = {"block": block, "bbox_um": [x0, y0, x1, y1], "width_um": x1 - x0, "height_um": y1 - y0,
+           "area_um2": built.area_um2, "devices": len(built.block.devices), "dummies": built.dummies,
+           "generate_s": round(t1 - t0, 2), "signoff_s": round(time.monotonic() - t1, 2),
+           "passed": s.passed,
+           "checks": {k: {"passed": v.passed, "count": v.count, "runtime_s": round(v.runtime_s, 2),
+                          "errors": v.errors} for k, v in s.results.items()}}
+    (paths["dir"] / "layout.json").write_text(json.dumps(rec, indent=1))
+    print(f"{block}: layout {'PASS' if s.passed else 'FAIL'}: bbox ({x0:.2f}, {y0:.2f}) - ({x1:.2f}, {y1:.2f}) um, "
+          f"area {built.area_um2:.0f} um2 -> {paths['gds']}")
+    if not s.passed:
+        raise TigmoError(f"{block}: layout sign-off failed (see {paths['dir']})")
+    return rec
