@@ -56,11 +56,15 @@ def parse_results(stdout: str) -> dict[str, list[float]]:
     return out
 
 
-def run_deck(deck: str, workdir: Path, pdk: Pdk, name: str = "deck", timeout: float = 1800) -> dict:
+def run_deck(deck: str, workdir: Path, pdk: Pdk, name: str = "deck", timeout: float = 1800,
+             checked: tuple[str, ...] = ()) -> dict:
     """Write `deck` to workdir/name.spice, run ngspice -b there, and return its parsed results.
 
     The deck must end its .control block with `echo "@@ done 1"`; its absence means ngspice stopped
     early, which is an error even when the exit code is 0.
+    `checked` names failure patterns (e.g. "singular matrix") that the deck itself detects and
+    reports point by point (by checking each solution and retrying); they are then not fatal to
+    the whole deck. Use it only with such a deck.
     """
     if shutil.which("ngspice") is None:
         raise TigmoError("required tool 'ngspice' not found on PATH")
@@ -81,7 +85,7 @@ def run_deck(deck: str, workdir: Path, pdk: Pdk, name: str = "deck", timeout: fl
     (workdir / f"{name}.log").write_text(log)
     low = log.lower()
     for pat in _FAIL_PATTERNS:
-        if pat in low:
+        if pat in low and pat not in checked:
             line = next(l for l in log.splitlines() if pat in l.lower())
             raise SimError(f"{name}: {line.strip()} (log {workdir / (name + '.log')})")
     res = parse_results(proc.stdout)
@@ -93,14 +97,15 @@ def run_deck(deck: str, workdir: Path, pdk: Pdk, name: str = "deck", timeout: fl
 
 def run_many(jobs: Iterable[tuple[str, Path, str]], pdk: Pdk, workers: int | None = None,
              progress=None) -> list[dict | SimError]:
-    """Run (deck, workdir, name) jobs in parallel; a failure is returned in place, not raised."""
+    """Run (deck, workdir, name[, checked]) jobs in parallel; a failure is returned in place, not
+    raised. The optional fourth element is run_deck's `checked`."""
     jobs = list(jobs)
     workers = workers or len(os.sched_getaffinity(0)) or 1
 
     def one(job):
-        deck, wd, name = job
+        deck, wd, name, *rest = job
         try:
-            r = run_deck(deck, wd, pdk, name)
+            r = run_deck(deck, wd, pdk, name, checked=tuple(rest[0]) if rest else ())
         except SimError as exc:
             r = exc
         if progress:
