@@ -777,6 +777,14 @@ def build(sch: Schematic, fp: Floorplan, tech: Tech = SKY130) -> Built:
     for net in sig_pins:
         sx = rep.spines[net]
         top.label(net, "met3", db.Box(sx - 150, y_top - 600, sx + 150, y_top))
+    # every other routed net named by a plain text on its first track (extracted netlists then
+    # carry the schematic's names; LVS ignores them)
+    for net in rep.routed:
+        if net in sch.pins:
+            continue
+        ch, ty = min((c, t2) for (c, n), t2 in rep.tracks.items() if n == net)
+        xs = [p.x for p in pins if p.net == net and p.channel == ch]
+        top.cell.shapes(top.li("met2.label")).insert(db.Text(net, db.Trans(db.Point(min(xs), ty))))
     bb = top.cell.bbox().enlarged(EDGE, EDGE)
     g5 = tech.rule("grid")
     bb = db.Box(bb.left // g5 * g5, bb.bottom // g5 * g5, -(-bb.right // g5) * g5, -(-bb.top // g5) * g5)

@@ -29,14 +29,55 @@ def _save(ly: db.Layout, cell: db.Cell, out: Path) -> Path:
 
 
 def move_instance(gds: Path, top: str, inst: str, dx_nm: int, dy_nm: int, out: Path) -> Path:
-    """Move the placed instance named ``inst`` (its ``name=`` property) by (dx, dy) nm."""
+    """Move the placed instance named ``inst`` (its ``name=`` property) by (dx, dy) nm; the
+    instance may sit in any cell below ``top`` (the move is in that cell's coordinates)."""
     ly, cell = _load(gds, top)
-    for i in cell.each_inst():
-        props = dict(ly.properties(i.prop_id)) if i.prop_id else {}
-        if f"name={inst};" in str(props.get(PROP_KEY, "")) + ";":
-            i.transform(db.Trans(db.Vector(dx_nm, dy_nm)))
-            return _save(ly, cell, out)
+    for ci in [cell.cell_index()] + sorted(cell.called_cells()):
+        for i in ly.cell(ci).each_inst():
+            props = dict(ly.properties(i.prop_id)) if i.prop_id else {}
+            if f"name={inst};" in str(props.get(PROP_KEY, "")) + ";":
+                i.transform(db.Trans(db.Vector(dx_nm, dy_nm)))
+                return _save(ly, cell, out)
     raise TigmoError(f"{top}: no instance named {inst}")
+
+
+def open_net(gds: Path, top: str, net: str, out: Path, half_nm: int = 700, tech: Tech = SKY130) -> Path:
+    """Cut the met2 track of ``net`` where its plain text label sits (a whole block names each
+    routed net on its first track, at a pin): the pin there loses its connection (flat copy)."""
+    ly, cell = _load(gds, top)
+    cell.flatten(-1, True)
+    idx = ly.find_layer(*tech.layer("met2.label"))
+    pos = None
+    if idx is not None:
+        for s in cell.shapes(idx).each():
+            if s.is_text() and s.text_string == net:
+                pos = s.text_pos
+    if pos is None:
+        raise TigmoError(f"{top}: no '{net}' label on met2")
+    m2 = ly.find_layer(*tech.layer("met2"))
+    cut = db.Region(db.Box(pos.x - half_nm, pos.y - 400, pos.x + half_nm, pos.y + 400))
+    kept = db.Region(cell.shapes(m2)) - cut
+    cell.shapes(m2).clear()
+    cell.shapes(m2).insert(kept)
+    return _save(ly, cell, out)
+
+
+def grow_in_cell(gds: Path, top: str, child: str, layer: str, dy_nm: int, out: Path,
+                 tech: Tech = SKY130) -> Path:
+    """Move the top edge of every ``layer`` shape of cell ``child`` up by ``dy_nm`` (e.g. the
+    diffusion of a unit cell: every instance's W changes; a property error for LVS)."""
+    ly, cell = _load(gds, top)
+    if not ly.has_cell(child):
+        raise TigmoError(f"{gds}: no cell named {child}")
+    c = ly.cell(child)
+    idx = ly.find_layer(*tech.layer(layer))
+    if idx is None or c.shapes(idx).is_empty():
+        raise TigmoError(f"{child}: no {layer} shapes to grow")
+    boxes = [s.bbox() for s in c.shapes(idx).each()]
+    c.shapes(idx).clear()
+    for b in boxes:
+        c.shapes(idx).insert(db.Box(b.left, b.bottom, b.right, b.top + dy_nm))
+    return _save(ly, cell, out)
 
 
 def label_point(gds: Path, top: str, net: str, layer: str, tech: Tech = SKY130) -> db.Point:
