@@ -24,8 +24,7 @@ from pathlib import Path
 from tigmo import TigmoError, hand
 from tigmo.bench import SHORT, histogram_png, mc_stats, tian_control
 from tigmo.blocks.bandgap.netlist import netlist as render_netlist
-from tigmo.blocks.bandgap.netlist import nodeset
-from tigmo.blocks.bandgap.conditions import DRIFT_TEMPS, SWEEPS, sweep_values
+from tigmo.blocks.bandgap.conditions import DRIFT_TEMPS, robust_op
 from tigmo.check import all_passed, check, format_check, write_check
 from tigmo.pdk import Pdk
 from tigmo.spec import Spec, load_spec
@@ -101,8 +100,14 @@ def _series(res: dict, key: str) -> dict:
 class Runner:
     """Render and run the benches for one netlist; collect measurements."""
 
-    def __init__(self, netlist_text: str, probe_netlists: dict, pdk: Pdk, workdir: Path, plan: Plan):
-        self.pdk, self.plan, self.wd = pdk, plan, Path(workdir)
+    KINDS = ("dc", "loop", "psrr", "startup", "mc")
+
+    def __init__(self, netlist_text: str, probe_netlists: dict, pdk: Pdk, workdir: Path, plan: Plan,
+                 only: tuple = KINDS):
+        bad = set(only) - set(self.KINDS)
+        if bad:
+            raise TigmoError(f"unknown bench '{sorted(bad)[0]}' (known: {', '.join(self.KINDS)})")
+        self.pdk, self.plan, self.wd, self.only = pdk, plan, Path(workdir), tuple(only)
         self.wd.mkdir(parents=True, exist_ok=True)
         (self.wd / "bandgap.cir").write_text(netlist_text)
         for probe, text in probe_netlists.items():
@@ -110,45 +115,51 @@ class Runner:
         self.jobs: list[tuple[str, Path, str]] = []
         self.kinds: list[tuple] = []
 
-    def _dut(self, net: str, vdd: float, hints: bool = True) -> str:
-        """The DUT; `hints` adds the .nodeset (never in the start-up bench: with uic ngspice
-        would start the transient from those values instead of 0 V)."""
-        return render(DUT, netlist=str((self.wd / net).resolve()), nodeset=nodeset(vdd=vdd) if hints else "")
+    def _dut(self, net: str) -> str:
+        return render(DUT, netlist=str((self.wd / net).resolve()))
 
     def _add(self, kind, key, deck, name):
-        self.jobs.append((deck, self.wd / name, name))
+        if kind not in self.only:
+            return
+        # every bench checks its operating points (conditions.robust_op) and the start-up bench its
+        # waveform: a singular matrix on the way to a solution is not fatal to the whole deck
+        self.jobs.append((deck, self.wd / name, name, ("singular matrix",)))
         self.kinds.append((kind, key))
 
     def queue(self) -> None:
         lib = self.pdk.model_lib
         for corner, pts in self.plan.groups.items():
             vdds = sorted({v for _, v in pts})
+            # 27 C first, then outwards: the order only matters for the log
+            temps = sorted(set(DRIFT_TEMPS) | {t for t, _ in pts}, key=lambda t: (abs(t - 27.0), t))
             self._add("dc", corner, render(BENCH["dc"], lib=lib, corner=corner, vdds=list(map(_fmt, vdds)),
-                                           sweeps=[(t, _fmt(a), _fmt(b)) for t, a, b in SWEEPS],
-                                           dut=self._dut("bandgap.cir", vdds[0])), f"dc_{corner}")
+                                           temps=list(map(_fmt, temps)), op=robust_op("alter vdd dc = $v"),
+                                           dut=self._dut("bandgap.cir")), f"dc_{corner}")
             ptemps = sorted({t for t, _ in pts})
             for probe, (drv, load) in (("a1", ("x1.pbo", "x1.pb")), ("a2", ("x1.pro", "x1.pr"))):
                 t = tian_control(drv, load, "v.x1.vtian", probe, fstart=1.0, fstop=100e6, ppd=20,
-                                 after_reset="set temp = $t\nalter vdd dc = $v\nop\necho \"@@ opv $t $v $&v(vref)\"")
+                                 after_reset=robust_op("alter vdd dc = $v"))
                 self._add("loop", (corner, probe), render(
                     BENCH["loop"], lib=lib, corner=corner, probe=probe, vdds=list(map(_fmt, vdds)),
-                    temps=list(map(_fmt, ptemps)), tian=t, dut=self._dut(f"bandgap_{probe}.cir", vdds[0])),
+                    temps=list(map(_fmt, ptemps)), tian=t, dut=self._dut(f"bandgap_{probe}.cir")),
                     f"loop_{probe}_{corner}")
             self._add("psrr", corner, render(BENCH["psrr"], lib=lib, corner=corner, vdds=list(map(_fmt, vdds)),
-                                             temps=list(map(_fmt, ptemps)), dut=self._dut("bandgap.cir", vdds[0])),
+                                             temps=list(map(_fmt, ptemps)), op=robust_op("alter vdd dc = $v"), dut=self._dut("bandgap.cir")),
                       f"psrr_{corner}")
             for ramp in RAMPS:
                 step = min(ramp / 20, 1e-6)
                 self._add("startup", (corner, ramp), render(
                     BENCH["startup"], lib=lib, corner=corner, ramp=_fmt(ramp), vdds=list(map(_fmt, vdds)),
+                    op=robust_op("", vdd="$v"),
                     temps=list(map(_fmt, ptemps)), step=_fmt(step), tstop=_fmt(ramp + SETTLE_WINDOW),
-                    dut=self._dut("bandgap.cir", vdds[0], hints=False)), f"startup_{corner}_{ramp:g}")
+                    dut=self._dut("bandgap.cir")), f"startup_{corner}_{ramp:g}")
         # Monte Carlo: split over the cores, one seed per chunk (seed, seed+1, ...): fixed and repeatable
         chunks = max(1, min(os.cpu_count() or 1, self.plan.mc // 10))
         sizes = [self.plan.mc // chunks + (1 if k < self.plan.mc % chunks else 0) for k in range(chunks)]
         for k, n in enumerate(sizes):
             self._add("mc", k, render(BENCH["mc"], lib=lib, n=n, seed=self.plan.seed + k, temp=27, vdd=1.8,
-                                      dut=self._dut("bandgap.cir", 1.8)), f"mc_{k}")
+                                      op=robust_op("", vdd="1.8", temp="27", fresh=False),
+                                      dut=self._dut("bandgap.cir")), f"mc_{k}")
 
     def run(self, progress=None) -> tuple[list[dict], dict]:
         self.queue()
@@ -159,7 +170,8 @@ class Runner:
         mc_res = []
         for (kind, key), res in zip(self.kinds, results):
             getattr(self, f"_parse_{kind}")(key, res, meas, extra) if kind != "mc" else mc_res.append(res)
-        self._parse_mc(mc_res, meas, extra)
+        if "mc" in self.only:
+            self._parse_mc(mc_res, meas, extra)
         extra["elapsed_s"] = round(time.monotonic() - t0, 1)
         return meas, extra
 
@@ -174,30 +186,31 @@ class Runner:
                 meas.append(_m("drift", None, _cond(corner, vdd=v), str(res)))
                 meas.append(_m("i_bandgap", None, _cond(corner, vdd=v), str(res)))
             return
+        q = {k: _series(res, k) for k in ("vref", "idd", "iref", "veb1", "dveb", "okv", "tused")}
         for v in vdds:
-            vref, idd = sweep_values(res, "vref", v), sweep_values(res, "idd", v)
-            # an operating point off the bandgap (vref outside 0.5 V .. vdd, supply current not
-            # positive) is a simulation that did not converge to this circuit's state: fail it
-            bad = [t for t in DRIFT_TEMPS if t not in vref or t not in idd or not 0.5 < vref[t] < v or idd[t] <= 0]
+            get = {k: {t: d.get((t, v)) for t in DRIFT_TEMPS} for k, d in q.items()}
+            bad = [t for t in DRIFT_TEMPS if get["okv"][t] != 1 or get["vref"][t] is None]
             err = (f"dc {corner}/{v:g}V: no valid operating point at {', '.join(f'{t:g}' for t in bad)} C"
                    if bad else None)
+            moved = {f"{t:g}": get["tused"][t] for t in DRIFT_TEMPS if get["tused"][t] not in (None, t)}
+            if moved:
+                extra.setdefault("resolved_at", {})[f"dc {corner}/{v:g}V"] = moved
             for t, vv in pts:
                 if vv == v:
-                    meas.append(_m("vref", vref.get(t), _cond(corner, t, v), err if t in bad else None))
-            vs = [vref.get(t, math.nan) for t in DRIFT_TEMPS]
-            meas.append(_m("drift", math.nan if bad else hand.box_drift_ppm(vs, list(DRIFT_TEMPS)),
+                    meas.append(_m("vref", None if t in bad else get["vref"][t], _cond(corner, t, v),
+                                   err if t in bad else None))
+            vs = [get["vref"][t] for t in DRIFT_TEMPS]
+            meas.append(_m("drift", None if bad else hand.box_drift_ppm(vs, list(DRIFT_TEMPS)),
                            _cond(corner, vdd=v), err))
-            worst = max(DRIFT_TEMPS, key=lambda t: idd.get(t, -1.0))
-            meas.append(_m("i_bandgap", math.nan if bad else idd[worst], _cond(corner, worst, v), err))
-            iref = sweep_values(res, "iref", v)
-            extra["iref"][f"{corner}/{v:g}V"] = {f"{t:g}": iref.get(t) for t in DRIFT_TEMPS}
-            veb1, dveb = sweep_values(res, "veb1", v), sweep_values(res, "dveb", v)
-            extra["hand"][f"{corner}/{v:g}V"] = {f"{t:g}": dict(vref=vref.get(t), veb1=veb1.get(t), dveb=dveb.get(t))
-                                                 for t in DRIFT_TEMPS}
-            extra.setdefault("vref_t", {})[f"{corner}/{v:g}V"] = {f"{t:g}": vref.get(t) for t in DRIFT_TEMPS}
+            worst = max(DRIFT_TEMPS, key=lambda t: get["idd"][t] or -1.0)
+            meas.append(_m("i_bandgap", None if bad else get["idd"][worst], _cond(corner, worst, v), err))
+            extra["iref"][f"{corner}/{v:g}V"] = {f"{t:g}": get["iref"][t] for t in DRIFT_TEMPS}
+            extra["hand"][f"{corner}/{v:g}V"] = {f"{t:g}": dict(vref=get["vref"][t], veb1=get["veb1"][t],
+                                                                dveb=get["dveb"][t]) for t in DRIFT_TEMPS}
+            extra.setdefault("vref_t", {})[f"{corner}/{v:g}V"] = {f"{t:g}": get["vref"][t] for t in DRIFT_TEMPS}
         if len(vdds) > 1:
             for t in sorted({t for t, _ in pts}):
-                a, b = sweep_values(res, "vref", vdds[0]).get(t), sweep_values(res, "vref", vdds[-1]).get(t)
+                a, b = q["vref"].get((t, vdds[0])), q["vref"].get((t, vdds[-1]))
                 if a is not None and b is not None:
                     extra["line_reg_mV_per_V"][f"{corner}/{t:g}C"] = (b - a) / (vdds[-1] - vdds[0]) * 1e3
 
@@ -237,6 +250,9 @@ class Runner:
                 meas.append(_m("t_startup", None, cond, str(res)))
                 continue
             final = _series(res, "final").get((t, v))
+            if _series(res, "okv").get((t, v)) != 1:
+                meas.append(_m("t_startup", None, cond, f"startup {corner}/{t:g}C/{v:g}V: no valid final operating point"))
+                continue
             tt, vr = res.get(f"time_{t:g}_{v:g}"), res.get(f"vref_{t:g}_{v:g}")
             val, err = settle_time(tt, vr, final, 1.62 / v * ramp)
             if err:
@@ -260,16 +276,18 @@ class Runner:
         err = f"Monte Carlo: {len(bad)} samples off the operating point (e.g. {bad[0]:.3g} V)" if bad else None
         meas.append(_m("vref", st["lo3"], dict(cond, mc=f"mean-3s n={st['n']}"), err))
         meas.append(_m("vref", st["hi3"], dict(cond, mc=f"mean+3s n={st['n']}"), err))
-        extra["mc"] = dict(st, seed=self.plan.seed, offset_sigma=mc_stats(oss)["sigma"], samples=vals)
+        redraws = sum(int(r.get("redraws", [0])[0]) for r in results)
+        extra["mc"] = dict(st, seed=self.plan.seed, offset_sigma=mc_stats(oss)["sigma"], redraws=redraws,
+                           samples=vals)
 
 
 def _op_error(res: dict, t: float, v: float, what: str) -> str | None:
-    """The reason an AC bench's operating point is not the bandgap's (vref outside 0.5 V..vdd)."""
-    ops = [x for (tt, vv), x in _series(res, "opv").items() if (tt, vv) == (t, v)]
-    if not ops:
+    """The reason an AC bench's operating point is not the cell's (conditions.VALID failed)."""
+    ok = _series(res, "okv").get((t, v))
+    if ok is None:
         return f"{what}/{t:g}C/{v:g}V: no operating point reported"
-    if not 0.5 < ops[0] < v:
-        return f"{what}/{t:g}C/{v:g}V: operating point vref = {ops[0]:.4g} V is not the bandgap's"
+    if ok != 1:
+        return f"{what}/{t:g}C/{v:g}V: no valid operating point (non-physical solution after retries)"
     return None
 
 
@@ -316,9 +334,11 @@ def insert_probe(text: str, probe: str) -> str:
     return "\n".join(out) + "\n"
 
 
-def measure(text: str, pdk: Pdk, workdir: Path, plan: Plan, params=None, progress=None) -> tuple[list[dict], dict]:
-    """Run every bench on the netlist `text`; return (measurements, extra records)."""
-    return Runner(text, _probe_netlists(text, params), pdk, workdir, plan).run(progress)
+def measure(text: str, pdk: Pdk, workdir: Path, plan: Plan, params=None, progress=None,
+            only: tuple = Runner.KINDS) -> tuple[list[dict], dict]:
+    """Run the benches (all, or those named in `only`) on the netlist `text`; return
+    (measurements, extra records). The fault tests pass an edited copy of the rendered netlist."""
+    return Runner(text, _probe_netlists(text, params), pdk, workdir, plan, only).run(progress)
 
 
 def _progress(name, res):

@@ -26,7 +26,7 @@ import numpy as np
 from tigmo import TigmoError, hand
 from tigmo.blocks.bandgap.devices import (COX_LV, mim_farads, mim_side, snap, vth_mismatch,
                                           xhigh_length, xhigh_ohms)
-from tigmo.blocks.bandgap.netlist import netlist, nodeset
+from tigmo.blocks.bandgap.netlist import netlist
 from tigmo.blocks.bandgap.params import MIM, NFET, PFET_LVT, Cap, Mos, Params, Res
 from tigmo.hand.pnp import pnp_veb
 from tigmo.pdk import PFET, Pdk
@@ -305,37 +305,27 @@ def size(pdk: Pdk, workdir: Path, budget: Budget = Budget(), log=print) -> tuple
     return p, rep
 
 
-TRIM_DECK = """* K trim: Vref and dVEB over temperature at tt, 1.8 V (sweeps as bandgap_tb-dc)
-.lib {{ lib }} tt
-.option rshunt=1e12
-.include {{ netlist }}
-X1 vdd 0 vref iref bandgap
-Vdd vdd 0 1.8
-Vo iref 0 0.9
-Rl vref 0 10meg
-{{ nodeset }}
-.control
-{%- for tag, stop, step in sweeps %}
-dc temp 27 {{ stop }} {{ step }}
-let d = v(x1.x) - v(x1.e2)
-echo @@ v_{{ tag }}_1.8 $&v(vref)
-echo @@ d_{{ tag }}_1.8 $&d
-{%- endfor %}
-echo "@@ done 1"
-.endc
-.end
-"""
+BENCHES = Path(__file__).parent / "benches"
+
+
+def _dut(path: Path) -> str:
+    return render((BENCHES / "_dut.spice.j2").read_text(), netlist=str(path.resolve()))
 
 
 def _drift_run(p: Params, pdk: Pdk, wd: Path, name: str) -> tuple[np.ndarray, np.ndarray]:
-    from tigmo.blocks.bandgap.conditions import DRIFT_TEMPS, SWEEPS, sweep_values
+    """bandgap_tb-dc at tt, 1.8 V: Vref and dVEB (= I R2) over the drift temperatures."""
+    from tigmo.blocks.bandgap.conditions import DRIFT_TEMPS, robust_op
     wd.mkdir(parents=True, exist_ok=True)
     (wd / f"{name}.cir").write_text(netlist(p))
-    deck = render(TRIM_DECK, lib=pdk.model_lib, netlist=f"{name}.cir", nodeset=nodeset(),
-                  sweeps=[(t, f"{a:g}", f"{b:g}") for t, a, b in SWEEPS])
-    r = run_deck(deck, wd, pdk, name=name)
-    v, d = sweep_values(r, "v", 1.8), sweep_values(r, "d", 1.8)
-    if any(t not in v or not 0.5 < v[t] < 1.8 for t in DRIFT_TEMPS):
+    deck = render((BENCHES / "bandgap_tb-dc.spice.j2").read_text(), lib=pdk.model_lib, corner="tt",
+                  vdds=["1.8"], temps=[f"{t:g}" for t in DRIFT_TEMPS], op=robust_op("alter vdd dc = $v"),
+                  dut=_dut(wd / f"{name}.cir"))
+    r = run_deck(deck, wd, pdk, name=name, checked=("singular matrix",))
+    def series(k):
+        f = r.get(k, [])
+        return {f[i]: f[i + 2] for i in range(0, len(f) - 2, 3)}
+    v, d, ok = series("vref"), series("dveb"), series("okv")
+    if any(ok.get(t) != 1 for t in DRIFT_TEMPS):
         raise TigmoError(f"K trim: no valid operating point over temperature (log {wd / name}.log)")
     return np.array([v[t] for t in DRIFT_TEMPS]), np.array([d[t] for t in DRIFT_TEMPS])
 
@@ -369,33 +359,18 @@ def trim_k(p: Params, pdk: Pdk, wd: Path, log=print) -> tuple[Params, dict]:
 
 
 def _loop_a1(p: Params, pdk: Pdk, wd: Path, name: str) -> dict:
+    """bandgap_tb-loop for A1 at tt, 27 C, 1.8 V: phase margin and crossover."""
     from tigmo.bench import tian_control
+    from tigmo.blocks.bandgap.conditions import robust_op
     wd.mkdir(parents=True, exist_ok=True)
     (wd / f"{name}.cir").write_text(netlist(p, probe="a1"))
-    t = tian_control("x1.pbo", "x1.pb", "v.x1.vtian", "a1", after_reset="set temp = 27")
-    deck = render(LOOP_DECK, lib=pdk.model_lib, netlist=f"{name}.cir", nodeset=nodeset(), tian=t)
-    r = run_deck(deck, wd, pdk, name=name)
-    return dict(pm=r["pm"][0], fc=r["fc"][0])
-
-
-LOOP_DECK = """* A1 loop gain at tt, 27 C, 1.8 V (compensation check)
-.lib {{ lib }} tt
-.option rshunt=1e12
-.param tian_v=0 tian_i=0
-.include {{ netlist }}
-X1 vdd 0 vref iref bandgap
-Vdd vdd 0 1.8
-Vo iref 0 0.9
-Rl vref 0 10meg
-{{ nodeset }}
-.control
-{{ tian }}
-echo "@@ pm $&a1_pm"
-echo "@@ fc $&a1_fc"
-echo "@@ done 1"
-.endc
-.end
-"""
+    t = tian_control("x1.pbo", "x1.pb", "v.x1.vtian", "a1", after_reset=robust_op("alter vdd dc = $v"))
+    deck = render((BENCHES / "bandgap_tb-loop.spice.j2").read_text(), lib=pdk.model_lib, corner="tt",
+                  probe="a1", vdds=["1.8"], temps=["27"], tian=t, dut=_dut(wd / f"{name}.cir"))
+    r = run_deck(deck, wd, pdk, name=name, checked=("singular matrix",))
+    if r.get("okv", [0, 0, 0])[2] != 1:
+        raise TigmoError(f"A1 loop: no valid operating point (log {wd / name}.log)")
+    return dict(pm=r["pm"][2], fc=r["fc"][2])
 
 
 def _cap(farads: float) -> Cap:

@@ -7,6 +7,7 @@ Vdd vdd 0 {{ vdds[0] }}
 foreach v {{ vdds | join(' ') }}
   foreach t {{ temps | join(' ') }}
 {{ tian }}
+    echo "@@ okv $t $v $okvar"
     echo "@@ pm $t $v $&{{ probe }}_pm"
     echo "@@ fc $t $v $&{{ probe }}_fc"
     echo "@@ gain $t $v $&{{ probe }}_gain"

@@ -4,11 +4,9 @@ Vdd vdd 0 dc {{ vdds[0] }} ac 1
 {{ dut }}
 .control
 foreach v {{ vdds | join(' ') }}
-  alter vdd dc = $v
   foreach t {{ temps | join(' ') }}
-    set temp = $t
-    op
-    echo "@@ opv $t $v $&v(vref)"
+{{ op }}
+    echo "@@ okv $t $v $okvar"
     ac dec 10 10 10meg
     let psrr = -db(v(vref))
     meas ac p1k find psrr at=1k

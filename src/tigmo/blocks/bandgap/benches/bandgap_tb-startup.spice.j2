@@ -7,10 +7,9 @@ Vdd vdd 0 dc {vfin} pwl(0 0 {{ ramp }} {vfin})
 foreach v {{ vdds | join(' ') }}
   foreach t {{ temps | join(' ') }}
     alterparam vfin = $v
-    reset
-    set temp = $t
-    op
+{{ op }}
     echo "@@ final $t $v $&v(vref)"
+    echo "@@ okv $t $v $okvar"
     tran {{ step }} {{ tstop }} uic
     let tt = time
     echo @@ time_{$t}_{$v} $&tt

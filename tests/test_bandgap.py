@@ -1,0 +1,150 @@
+"""The bandgap block: netlist and parameters, its spec check (--short) and two planted faults.
+
+The simulation tests need build/bandgap/params.json; the `sized` fixture runs `size` once when it
+is missing. The short check and the fault runs each take about a minute on two cores.
+"""
+import math
+import re
+from argparse import Namespace
+from dataclasses import replace
+
+import pytest
+
+from tigmo import TigmoError
+from tigmo.blocks.bandgap import check as bgcheck
+from tigmo.blocks.bandgap.devices import mim_farads, xhigh_length, xhigh_ohms
+from tigmo.blocks.bandgap.netlist import netlist
+from tigmo.blocks.bandgap.params import PNP, Params
+from tigmo.check import check as spec_check
+from tigmo.spec import load_spec
+
+SPEC = load_spec("bandgap")
+
+
+@pytest.fixture(scope="module")
+def sized():
+    from tigmo.blocks.bandgap import size
+    from tigmo.pdk import from_env
+    try:
+        return size.load_params()
+    except TigmoError:
+        p, rep = size.size(from_env(), size.BUILD / "size", log=lambda s: None)
+        size.write(p, rep)
+        return p
+
+
+@pytest.fixture(scope="module")
+def pdk():
+    from tigmo.pdk import from_env
+    return from_env()
+
+
+# --- no simulation -------------------------------------------------------------------------
+def test_xhigh_formula_matches_the_simulator():
+    # ngspice 45 with the kit: w=0.35 l=100 gave 737.38 kohm at -40, 27 and 125 C (docs/bandgap.md)
+    assert xhigh_ohms(0.35, 100) == pytest.approx(737.38e3, rel=1e-3)
+    assert xhigh_ohms(1.91, xhigh_length(123e3, 1.91)) == pytest.approx(123e3, rel=1e-3)
+    assert mim_farads(10, 10) == pytest.approx(2e-15 * 10.15 ** 2)
+
+
+def test_params_round_trip(sized):
+    assert Params.from_json(sized.to_json()) == sized
+
+
+def test_netlist_has_no_ideal_element(sized):
+    text = netlist(sized)
+    body = text.split(".subckt", 1)[1].split(".ends")[0].splitlines()[1:]
+    devices = [l for l in body if l.strip() and not l.startswith("*")]
+    assert devices and all(l.startswith("X") for l in devices), [l for l in devices if not l.startswith("X")]
+    assert sum(1 for l in devices if l.endswith(PNP)) == 1 + sized.n_q2 == 9
+    assert "Vtian" not in text
+
+
+@pytest.mark.parametrize("probe", ["a1", "a2"])
+def test_probe_inserted_from_text_equals_template(sized, probe):
+    a = sorted(l for l in netlist(sized, probe).splitlines() if l[:1] in "XVI")
+    b = sorted(l for l in bgcheck.insert_probe(netlist(sized), probe).splitlines() if l[:1] in "XVI")
+    assert a == b
+
+
+def test_k_is_r3_over_r2(sized):
+    assert sized.k == pytest.approx(sized.r1.ohms / sized.r2.ohms)
+    assert 9.5 < sized.k < 11.5  # (7.25) with the simulated VEB at 0.5 uA, trimmed (docs/bandgap.md)
+
+
+def test_settle_time():
+    t = [0, 1e-6, 2e-6, 3e-6, 4e-6]
+    assert bgcheck.settle_time(t, [0, 0.5, 1.3, 1.235, 1.24], 1.24, 1e-6)[0] == pytest.approx(2e-6)
+    val, err = bgcheck.settle_time(t, [0, 0.5, 0.6, 0.7, 0.8], 1.24, 1e-6)
+    assert math.isnan(val) and "not within 1 %" in err
+    assert bgcheck.settle_time(t, [0] * 5, 0.01, 0)[1].startswith("operating point")
+
+
+def test_short_plan_is_three_points():
+    plan = bgcheck.Plan.from_args(SPEC, short=True)
+    assert plan.groups == {"tt": [(27.0, 1.8)], "ss": [(125.0, 1.62)], "ff": [(-40.0, 1.98)]}
+    assert plan.mc == 30
+    with pytest.raises(TigmoError, match="unknown corner"):
+        bgcheck.Plan.from_args(SPEC, corners="xx")
+
+
+# --- simulation -------------------------------------------------------------------------------
+def _rows(meas):
+    return {r.figure: r for r in spec_check(SPEC, meas)}
+
+
+@pytest.mark.sim
+def test_check_short_passes(sized, capsys):
+    bgcheck.main(Namespace(block="bandgap", short=True, corners=None, mc=None, layout=False))
+    out = capsys.readouterr().out
+    for rid in ("vref", "drift", "i_bandgap", "t_startup", "psrr_1k", "pm"):
+        assert re.search(rf"^\s+{rid}\s+schematic .*\| PASS$", out, re.M), out
+    assert out.rstrip().splitlines()[-3:][0].startswith("bandgap: PASS") or "bandgap: PASS" in out
+
+
+def _scaled(text: str, prefix: str, fn) -> str:
+    out = []
+    for line in text.splitlines():
+        if line.startswith(prefix):
+            line = fn(line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+@pytest.mark.sim
+def test_fault_r3_over_r2_plus_20_percent_fails_drift(sized, pdk, tmp_path):
+    """R3 (and with it K = R3/R2) 20 % high: the PTAT term outgrows VEB's slope; the box drift
+    row fails at every corner. Only the DC bench is needed to see it."""
+    def longer(line):
+        l = float(re.search(r" l=(\S+)", line).group(1))
+        return re.sub(r" l=\S+", f" l={(l - 0.0592) * 1.2 + 0.0592:.3f}", line)
+    text = _scaled(netlist(sized), "XR3_", longer)
+    assert text != netlist(sized)
+    plan = bgcheck.Plan.from_args(SPEC, short=True)
+    meas, _ = bgcheck.measure(text, pdk, tmp_path, plan, only=("dc",))
+    rows = _rows(meas)
+    assert not rows["drift"].passed and rows["drift"].worst > 100, rows["drift"]
+    # the same bench on the unaltered netlist passes
+    meas0, _ = bgcheck.measure(netlist(sized), pdk, tmp_path / "ok", plan, only=("dc",))
+    assert _rows(meas0)["drift"].passed
+
+
+@pytest.mark.sim
+def test_fault_small_input_pair_is_caught_only_by_monte_carlo(sized, pdk, tmp_path):
+    """A1's input pair shrunk to 1/400 of its area at the same W/L: every corner bench still
+    passes (no mismatch there), the Monte Carlo 3-sigma of Vref leaves the +/-3 % limit."""
+    a = sized.a1_in
+    wl = a.w * a.m / (a.l * a.s)
+    small = replace(a, w=round(wl * 1.0, 2), l=1.0, m=1, s=1)
+    assert small.area < a.area / 300
+    text = netlist(replace(sized, a1_in=small))
+    plan = bgcheck.Plan.from_args(SPEC, short=True)
+    meas, extra = bgcheck.measure(text, pdk, tmp_path, plan)
+    rows = _rows(meas)
+    for rid in ("drift", "i_bandgap", "t_startup", "psrr_1k", "pm"):
+        assert rows[rid].passed, rows[rid]
+    corner_vref = [m for m in meas if m["figure"] == "vref" and "mc" not in m["cond"]]
+    assert corner_vref and all(SPEC.row("vref").passes(m["value"]) for m in corner_vref)
+    mc_vref = [m for m in meas if m["figure"] == "vref" and "mc" in m["cond"]]
+    assert not all(SPEC.row("vref").passes(m["value"]) for m in mc_vref), extra["mc"]["sigma"]
+    assert not rows["vref"].passed
