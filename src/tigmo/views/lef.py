@@ -158,8 +158,6 @@ def lef_text(ab: Abstract, pins: Sequence[Mapping] | None = None) -> str:
     for name, layers in ab.pins.items():
         use = _use(name)
         L += [f"  PIN {name}", f"    DIRECTION {dirs.get(name, 'INOUT')} ;", f"    USE {use} ;"]
-        if use in ("POWER", "GROUND"):
-            L.append("    SHAPE ABUTMENT ;")
         L.append("    PORT")
         for lname in ROUTING:
             if lname in layers:

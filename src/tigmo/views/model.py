@@ -17,6 +17,7 @@ from __future__ import annotations
 import hashlib
 import json
 import math
+import re
 import shutil
 import subprocess
 from dataclasses import asdict, dataclass
@@ -26,7 +27,7 @@ import numpy as np
 
 from tigmo import TigmoError
 from tigmo.pdk import Pdk
-from tigmo.spice import render, run_many
+from tigmo.spice import render, run_deck, run_many
 
 HERE = Path(__file__).parent
 TEMPLATE = HERE / "veriloga" / "behavioural.va.j2"
@@ -36,6 +37,7 @@ T0, V0 = 27.0, 1.8
 RAMP = 1e-6  # s, vdd ramp from 0 V of the start-up transient
 T_WINDOW = 100e-6  # s simulated after the ramp
 AC_F = (10.0, 10e6)
+VON_BELOW, VW_OFF = 0.05, 0.01  # V: the model's turn-off, 50 mV under the last supply that holds
 F_BAND = 100e3  # Hz, the supply coupling is fitted and held up to here (one pole; above it the
 # blocks' transfer has more poles and zeros than the model)
 SWEEP_STEP = 0.05  # V, turn-on sweep
@@ -44,7 +46,11 @@ RSHUNT = ".option rshunt=1e12"  # as the blocks' benches: 1 pA/V to ground keeps
 # operating points (mA of supply current, an internal node at -2 kV at -25 C/1.62 V); at 1e-5
 # the surface is smooth and every point physical. The fit needs the smooth surface.
 RELTOL = ".option reltol=1e-5"
-COEFS = ("c00", "c10", "c20", "c30", "c01", "c11", "c02")
+NT, NV = 4, 4  # polynomial degrees in temperature and in supply (a full tensor product)
+COEFS = tuple(f"c{i}{j}" for i in range(NT + 1) for j in range(NV + 1))  # c<T power><VDD power>
+# Validation points, off the fitting grid in both temperature and supply: the model is checked here too.
+VAL_TEMPS = (-32.5, 12.5, 72.5, 117.5)
+VAL_VDDS = (1.665, 1.845, 1.935)
 
 # Tolerances of the model against the transistor level over TEMPS x VDDS (and the other checks).
 TOL = {
@@ -81,6 +87,8 @@ class Output:
 BLOCKS: dict[str, tuple[Output, ...]] = {
     "bandgap": (Output("vref", "v", "R 10e6", what="bandgap voltage"),
                 Output("iref", "i", "V 0.9", "vdd", "reference current sourced into the load")),
+    "cgm_bias": (Output("ibn", "i", "V 0.9", "vss", "nMOS output: current sunk from the load"),
+                 Output("ibp", "i", "V 0.9", "vdd", "pMOS output: current sourced into the load")),
 }
 
 
@@ -96,67 +104,156 @@ def _q(o: Output) -> str:
     return f"v({o.pin})" if o.kind == "v" else f"i(vl_{o.pin})"
 
 
-def char_decks(block: str, pins: list[str], outs: tuple[Output, ...], dut: str, lib: str | None = None,
-               osdi: str | None = None, temps=TEMPS, vdds=VDDS) -> dict[str, str]:
-    """The `<block>_tb-char` bench as two decks run side by side: 'op' (outputs and supply
-    current over temperature x supply) and 'dyn' (turn-on sweep, supply transfer, start-up).
-    ``dut`` is the device line(s) with nets named as the pins."""
+def _head(block: str, part: str, outs: tuple[Output, ...], dut: str, lib: str | None, osdi: str | None,
+          nodeset: str = "") -> list[str]:
     loads = []
     for o in outs:
         kind, val = o.load.split()
         loads.append(f"Rl_{o.pin} {o.pin} 0 {val}" if kind == "R" else f"Vl_{o.pin} {o.pin} 0 dc {val}")
-    head = [f"* {block}_tb-char ({{part}}): outputs over temperature and supply, turn-on sweep, "
-            "supply transfer, start-up (tt)"]
+    L = [f"* {block}_tb-char ({part}): outputs over temperature and supply, turn-off sweep, supply "
+         "transfer, start-up (tt)"]
     if lib:
-        head.append(f".lib {lib} tt")
-    head += [f"Vdd vdd 0 dc {V0:g} ac 1 pwl(0 0 {RAMP:g} {V0:g})", "Vss vss 0 0", RSHUNT, RELTOL, dut, *loads, ".control"]
+        L.append(f".lib {lib} tt")
+    # plain dc source: a failed op falls back to a transient op, which would take a pwl's 0 V
+    L += [f"Vdd vdd 0 dc {V0:g} ac 1", "Vss vss 0 0", RSHUNT, RELTOL, dut, *loads]
+    if nodeset:
+        L.append(nodeset)
+    L.append(".control")
     if osdi:
-        head.append(f"pre_osdi {osdi}")
-    # per temperature, two supply sweeps outward from V0: each starts from the operating point the
-    # block's hints describe (at V0) and continues from point to point (no fresh guess per point)
-    up = [v for v in vdds if v >= V0]
-    dn = [v for v in sorted(vdds, reverse=True) if v <= V0]
-    step = round(up[1] - up[0], 9) if len(up) > 1 else 0.1
-    # (a dc sweep does not take up a new `set temp` by itself: the op before it does)
-    op = [f"foreach t {' '.join(f'{t:g}' for t in temps)}", "  set temp = $t", "  op"]
-    for tag, seq in (("up", up), ("dn", dn)):
-        if len(seq) < 2:
-            continue
-        op += [f"  dc vdd {seq[0]:g} {seq[-1]:g} {step if tag == 'up' else -step:g}",
-               "  let idd = -i(vdd)", "  let swv = v(vdd)",
-               f"  echo @@ {tag}_vdd_$t $&swv", f"  echo @@ {tag}_idd_$t $&idd"]
-        op += [f"  let sw_{o.pin} = {_q(o)}\n  echo @@ {tag}_{o.pin}_$t $&sw_{o.pin}" for o in outs]
-    op += ["end"]
+        L.append(f"pre_osdi {osdi}")
+    return L
+
+
+_TAIL = ["echo \"@@ done 1\"", ".endc", ".end", ""]
+
+
+def startup_deck(block: str, outs: tuple[Output, ...], dut: str, lib: str | None = None,
+                 osdi: str | None = None, raw: str = "state.raw") -> str:
+    """The start-up part of `<block>_tb-char`: a 0 V ramp with uic at T0; it also writes the
+    final (running) state to ``raw`` (ASCII), whose node voltages seed the other parts."""
+    L = _head(block, "startup", outs, dut, lib, osdi)
+    L += [f"set temp = {T0:g}", f"alter @vdd[pwl] = [ 0 0 {RAMP:g} {V0:g} ]",
+          f"tran {min(RAMP / 20, 0.1e-6):g} {RAMP + T_WINDOW:g} uic", "let tt = time", "echo @@ tr_t $&tt",
+          "let tv = v(vdd)", "echo @@ tr_vdd $&tv", "let tr_idd = -i(vdd)", "echo @@ tr_idd $&tr_idd"]
+    for o in outs:
+        L += [f"let tr_{o.pin} = {_q(o)}", f"echo @@ tr_{o.pin} $&tr_{o.pin}"]
+    L += ["set filetype = ascii", f"write {raw}"]
+    return "\n".join(L + _TAIL)
+
+
+def valid_expr(outs: tuple[Output, ...], ref: dict[str, float], vdd: str = "$v") -> str:
+    """ngspice expression, 1 when an operating point is this block's running state: supply current
+    and every output within a factor of ten of the running state's (``ref``, from the start-up
+    transient), voltage outputs below the supply. It rejects the zero-current state of a
+    self-biased cell and the solver's false solutions (kV nodes, mA flowing), both seen."""
+    terms = [f"(-i(vdd) gt {0.1 * ref['idd']:.4g})", f"(-i(vdd) lt {10 * ref['idd']:.4g})"]
+    for o in outs:
+        y0 = ref[o.pin]
+        terms += [f"({_q(o)} / {y0:.6g} gt 0.1)", f"({_q(o)} / {y0:.6g} lt 10)"]
+        if o.kind == "v":
+            terms.append(f"({_q(o)} lt {vdd})")
+    return " and ".join(terms)
+
+
+RETRY_DT = (0.05, -0.05, 0.2)  # C: a point that lands on a false solution is solved afresh this far away
+
+
+def _op_loop(temps, vdds, outs: tuple[Output, ...], valid: str) -> list[str]:
+    """Control lines: a fresh, checked operating point at every (temp, vdd); see char_decks."""
+    op = [f"foreach t {' '.join(f'{t:g}' for t in temps)}",
+          f"  foreach v {' '.join(f'{v:g}' for v in vdds)}",
+          "    reset", "    alter vdd dc = $v", "    set tused = $t", "    set temp = $t", "    op",
+          f"    let okv = {valid}"]
+    for dt in RETRY_DT:
+        op += ["    if okv eq 0", f"      let tnext = $t + {dt:g}", '      set tused = "$&tnext"', "      reset",
+               "      alter vdd dc = $v", "      set temp = $tused", "      op", f"      let okv = {valid}",
+               "    end"]
+    op += ["    let idd = -i(vdd)", "    echo \"@@ op_ok $t $v $&okv $tused\"",
+           "    echo \"@@ op_idd $t $v $&idd\""]
+    op += [f"    echo \"@@ op_{o.pin} $t $v $&{_q(o)}\"" for o in outs]
+    return op + ["  end", "end"]
+
+
+def char_decks(block: str, pins: list[str], outs: tuple[Output, ...], dut: str, lib: str | None = None,
+               osdi: str | None = None, temps=TEMPS, vdds=VDDS, nodeset: str = "",
+               valid: str = "1") -> dict[str, str]:
+    """The rest of `<block>_tb-char`, as two decks run side by side: 'op' (outputs and supply
+    current at every temperature x supply) and 'dyn' (supply sweep down from the top of the range
+    to 0 V, supply transfer). ``dut`` is the device line(s) with nets named as the pins;
+    ``nodeset`` the running state's node voltages; ``valid`` the check of a point (valid_expr).
+
+    Every point is solved afresh and checked; one that fails the check is solved again from a
+    reset at a temperature RETRY_DT away (physically the same point: the false solutions belong to
+    the solver's path, not the circuit) and the temperature used is reported."""
+    op = []
+    for ts, vs in ((temps, vdds), (VAL_TEMPS, VAL_VDDS)):
+        op += _op_loop(ts, vs, outs, valid)
+    # the sweep comes down from the running state: where the outputs collapse as the supply falls
     dyn = [f"set temp = {T0:g}", f"alter vdd dc = {V0:g}",
-           f"dc vdd 0 {max(vdds):g} {SWEEP_STEP:g}", "let sw_v = v(vdd)", "echo @@ sw_vdd $&sw_v"]
+           f"dc vdd {max(vdds):g} 0 {-SWEEP_STEP:g}", "let sw_v = v(vdd)", "echo @@ sw_vdd $&sw_v"]
     for o in outs:
         dyn += [f"let sw_{o.pin} = {_q(o)}", f"echo @@ sw_{o.pin} $&sw_{o.pin}"]
-    dyn += [f"ac dec 10 {AC_F[0]:g} {AC_F[1]:g}", "let acf = real(frequency)", "echo @@ ac_f $&acf"]
+    dyn += ["reset", f"alter vdd dc = {V0:g}", "op", f"let okv = {valid.replace('$v', f'{V0:g}')}",
+            "echo \"@@ ac_ok $&okv\"",
+            f"ac dec 10 {AC_F[0]:g} {AC_F[1]:g}", "let acf = real(frequency)", "echo @@ ac_f $&acf"]
     for o in outs:
         dyn += [f"let acr_{o.pin} = real({_q(o)})", f"let aci_{o.pin} = imag({_q(o)})",
                 f"echo @@ acr_{o.pin} $&acr_{o.pin}", f"echo @@ aci_{o.pin} $&aci_{o.pin}"]
-    dyn += [f"tran {min(RAMP / 20, 0.1e-6):g} {RAMP + T_WINDOW:g} uic", "let tt = time", "echo @@ tr_t $&tt",
-            "let tv = v(vdd)", "echo @@ tr_vdd $&tv"]
-    for o in outs:
-        dyn += [f"let tr_{o.pin} = {_q(o)}", f"echo @@ tr_{o.pin} $&tr_{o.pin}"]
-    tail = ["echo \"@@ done 1\"", ".endc", ".end", ""]
-    return {part: "\n".join(head).replace("{part}", part) + "\n" + "\n".join(body + tail)
+    return {part: "\n".join(_head(block, part, outs, dut, lib, osdi, nodeset) + body + _TAIL)
             for part, body in (("op", op), ("dyn", dyn))}
 
 
-def _grid(res: dict, key: str, temps, vdds) -> list[list[float]]:
-    """grid[t][v] from the per-temperature sweeps `up_<key>_<t>` / `dn_<key>_<t>`."""
-    out = []
-    for t in temps:
-        got = {}
-        for tag in ("up", "dn"):
-            vs, ys = res.get(f"{tag}_vdd_{t:g}", []), res.get(f"{tag}_{key}_{t:g}", [])
-            got.update({round(v, 6): y for v, y in zip(vs, ys)})
-        try:
-            out.append([got[round(v, 6)] for v in vdds])
-        except KeyError as exc:
-            raise TigmoError(f"characterisation: no {key} at {t:g} C, {exc} V") from None
+def read_final_state(raw: Path) -> dict[str, float]:
+    """Node voltages at the last point of an ASCII rawfile (internal device nodes left out)."""
+    names, values, nvar, cur = [], [], 0, None
+    lines = Path(raw).read_text().splitlines()
+    i = 0
+    while i < len(lines):
+        line = lines[i]
+        if line.startswith("No. Variables:"):
+            nvar = int(line.split(":")[1])
+        elif line.startswith("Variables:"):
+            for k in range(nvar):
+                w = lines[i + 1 + k].split()
+                names.append(w[1] if len(w) > 2 and w[2] == "voltage" else "")
+            i += nvar
+        elif line.startswith("Values:"):
+            vals = []
+            for l in lines[i + 1:]:
+                w = l.split()
+                if not w:
+                    continue
+                vals.append(float(w[-1]))
+                if len(vals) == nvar:
+                    cur, vals = vals, []
+            values = cur or []
+            break
+        i += 1
+    if not names or len(values) != len(names):
+        raise TigmoError(f"{raw}: no final state in the rawfile")
+    out = {}
+    for n, v in zip(names, values):
+        m = re.fullmatch(r"v\((.+)\)", n) or (re.fullmatch(r"([\w.]+)", n) if n != "time" else None)
+        if n and m and "#" not in n and not n.startswith("i("):
+            out[m.group(1)] = v
     return out
+
+
+def nodeset_line(state: dict[str, float]) -> str:
+    items = [f"v({k})={v:.6g}" for k, v in sorted(state.items()) if k not in ("vdd", "vss", "0")]
+    return ".nodeset " + "\n+ ".join(" ".join(items[i:i + 6]) for i in range(0, len(items), 6)) if items else ""
+
+
+def _grid(res: dict, key: str, temps, vdds) -> list[list[float]]:
+    """grid[t][v] from lines `@@ <key> <t> <v> <value> [...]`."""
+    flat = res.get(key, [])
+    n = 4 if key == "op_ok" else 3
+    got = {(round(flat[i], 6), round(flat[i + 1], 6)): flat[i + 2:i + n] for i in range(0, len(flat) - n + 1, n)}
+    try:
+        rows = [[got[(round(t, 6), round(v, 6))] for v in vdds] for t in temps]
+    except KeyError as exc:
+        raise TigmoError(f"characterisation: no {key} at {exc}") from None
+    return [[x if n == 4 else x[0] for x in r] for r in rows]
 
 
 def settle_time(t, y, final: float, t_on: float, band: float = 0.01) -> float:
@@ -176,34 +273,49 @@ def settle_time(t, y, final: float, t_on: float, band: float = 0.01) -> float:
 def characterise(block: str, pins: list[str], outs: tuple[Output, ...], dut: str, pdk: Pdk, workdir: Path,
                  lib: bool = True, osdi: Path | None = None, name: str = "char") -> dict:
     """Run the char bench on ``dut`` (netlist include + instance, or the model's N line);
-    ``lib``: load the kit's models (tt)."""
-    decks = char_decks(block, pins, outs, dut, str(pdk.model_lib) if lib else None,
-                       str(osdi) if osdi else None)
-    jobs = [(text, Path(workdir) / part, f"{name}_{part}") for part, text in decks.items()]
+    ``lib``: load the kit's models (tt). The start-up transient runs first; its final (running)
+    state is the initial guess of every other operating point, so a block with a zero-current
+    state (a self-biased cell) is characterised running."""
+    workdir = Path(workdir)
+    libp, osdip = (str(pdk.model_lib) if lib else None), (str(osdi) if osdi else None)
+    st = run_deck(startup_deck(block, outs, dut, libp, osdip), workdir / "startup", pdk, f"{name}_startup")
+    ns = nodeset_line(read_final_state(workdir / "startup" / "state.raw")) if lib else ""
+    ref = {"idd": st["tr_idd"][-1], **{o.pin: st[f"tr_{o.pin}"][-1] for o in outs}}
+    if not ref["idd"] > 0 or any(ref[o.pin] == 0 for o in outs):
+        raise TigmoError(f"{block} characterisation ({name}): the start-up transient does not end running "
+                         f"({', '.join(f'{k} {v:.3g}' for k, v in ref.items())})")
+    decks = char_decks(block, pins, outs, dut, libp, osdip, nodeset=ns, valid=valid_expr(outs, ref))
+    jobs = [(text, workdir / part, f"{name}_{part}") for part, text in decks.items()]
     got = run_many(jobs, pdk)
     for r in got:
         if isinstance(r, Exception):
             raise r
-    res = {k: v for r in got for k, v in r.items()}
+    res = {k: v for r in [st, *got] for k, v in r.items()}
     rec = {"block": block, "temps": list(TEMPS), "vdds": list(VDDS), "t0": T0, "v0": V0,
            "outputs": [asdict(o) for o in outs], "op": {}, "sweep": {"vdd": res["sw_vdd"]},
-           "ac": {"f": res["ac_f"]}, "tran": {"t": res["tr_t"], "vdd": res["tr_vdd"]}, "t_startup": {}}
-    rec["op"]["idd"] = _grid(res, "idd", TEMPS, VDDS)
+           "ac": {"f": res["ac_f"]}, "tran": {"t": res["tr_t"], "vdd": res["tr_vdd"]}, "t_startup": {},
+           "val": {"temps": list(VAL_TEMPS), "vdds": list(VAL_VDDS), "op": {}}, "retried": []}
+    bad = []
+    for temps, vdds, dest in ((TEMPS, VDDS, rec["op"]), (VAL_TEMPS, VAL_VDDS, rec["val"]["op"])):
+        ok = _grid(res, "op_ok", temps, vdds)
+        pts = [(i, t, j, v) for i, t in enumerate(temps) for j, v in enumerate(vdds)]
+        rec["retried"] += [dict(temp=t, vdd=v, solved_at=ok[i][j][1]) for i, t, j, v in pts if ok[i][j][1] != t]
+        bad += [f"{t:g} C/{v:g} V: no valid operating point (also at {', '.join(f'{t + d:g}' for d in RETRY_DT)} C)"
+                for i, t, j, v in pts if ok[i][j][0] != 1]
+        dest["idd"] = _grid(res, "op_idd", temps, vdds)
+        for o in outs:
+            dest[o.pin] = _grid(res, f"op_{o.pin}", temps, vdds)
+    if res.get("ac_ok", [0])[0] != 1:
+        bad.append(f"{T0:g} C/{V0:g} V: the operating point of the supply-transfer run is not valid")
     t_on = RAMP * min(VDDS) / V0  # vdd reaches the lowest supply of the range
-    bad = [f"{t:g} C/{v:g} V: supply current {rec['op']['idd'][i][j]:.3g} A"
-           for i, t in enumerate(TEMPS) for j, v in enumerate(VDDS) if not rec["op"]["idd"][i][j] > 0]
     for o in outs:
-        rec["op"][o.pin] = _grid(res, o.pin, TEMPS, VDDS)
-        if o.kind == "v":
-            bad += [f"{t:g} C/{v:g} V: {o.pin} = {rec['op'][o.pin][i][j]:.4g} V outside 0..vdd"
-                    for i, t in enumerate(TEMPS) for j, v in enumerate(VDDS) if not 0 <= rec["op"][o.pin][i][j] <= v]
         rec["sweep"][o.pin] = res[f"sw_{o.pin}"]
         rec["ac"][o.pin] = {"re": res[f"acr_{o.pin}"], "im": res[f"aci_{o.pin}"]}
         rec["tran"][o.pin] = res[f"tr_{o.pin}"]
         final = rec["op"][o.pin][TEMPS.index(T0)][VDDS.index(V0)]
         rec["t_startup"][o.pin] = settle_time(rec["tran"]["t"], rec["tran"][o.pin], final, t_on)
     if bad:
-        raise TigmoError(f"{block} characterisation ({name}): unphysical operating point at {bad[0]}"
+        raise TigmoError(f"{block} characterisation ({name}): {bad[0]}"
                          + (f" (and {len(bad) - 1} more)" if len(bad) > 1 else "")
                          + f"; logs in {Path(workdir)}")
     return rec
@@ -231,7 +343,20 @@ def model_dut(block: str, pins: list[str]) -> str:
 
 # ---- the fit --------------------------------------------------------------------------------
 def _basis(dt: np.ndarray, dv: np.ndarray) -> np.ndarray:
-    return np.stack([np.ones_like(dt), dt, dt ** 2, dt ** 3, dv, dt * dv, dv ** 2], axis=-1)
+    return np.stack([dt ** int(c[1]) * dv ** int(c[2]) for c in COEFS], axis=-1)
+
+
+def poly_expr(prefix: str) -> str:
+    """The Verilog-A text of sum c_ij dt^i dv^j with parameters <prefix>_c<ij> (Horner in dv)."""
+    def tpoly(j):
+        t = f"{prefix}_c{NT}{j}"
+        for i in range(NT - 1, -1, -1):
+            t = f"{prefix}_c{i}{j} + dt * ({t})"
+        return t
+    e = tpoly(NV)
+    for j in range(NV - 1, -1, -1):
+        e = f"{tpoly(j)}\n        + dv * ({e})"
+    return e
 
 
 def _fit_surface(grid, temps, vdds, en, c01: float | None = None) -> tuple[dict, float, tuple[float, float]]:
@@ -263,20 +388,18 @@ def _check_residual(name: str, res: float, where, scale: float, tol: float, unit
                          "operating point there")
 
 
-def _turn_on(sweep_v, sweep_y, y_low: float) -> tuple[float, float]:
-    """Supply where y reaches 50 % of its value at the lowest supply (first crossing from below),
-    and the 10-90 % width."""
-    v, y = np.asarray(sweep_v), np.asarray(sweep_y) / y_low
-
-    def cross(level):
-        k = np.nonzero(y >= level)[0]
-        if len(k) == 0 or k[0] == 0:
-            raise TigmoError(f"turn-on: output never crosses {level:.0%} of its 1.62 V value in the sweep")
-        i = k[0]
-        return float(v[i - 1] + (level - y[i - 1]) * (v[i] - v[i - 1]) / (y[i] - y[i - 1]))
-
-    v10, v50, v90 = cross(0.1), cross(0.5), cross(0.9)
-    return v50, max((v90 - v10) / (2 * math.atanh(0.8)), 0.005)
+def _turn_off(sweep_v, sweep_y, y_low: float) -> float:
+    """From the supply sweep coming down from the running state: the lowest supply down to which
+    the output stays within 10 % of its value at the lowest supply of the range (contiguously from
+    the top: a lone point the solver got wrong further down does not count)."""
+    order = np.argsort(sweep_v)[::-1]
+    v, y = np.asarray(sweep_v)[order], np.asarray(sweep_y)[order] / y_low
+    low = v[0]
+    for vi, yi in zip(v, y):
+        if not 0.9 <= yi <= 1.1:
+            break
+        low = vi
+    return float(low)
 
 
 def _transfer_fit(f, h, a0: float) -> tuple[float, float, float]:
@@ -306,11 +429,12 @@ def fit(rec: dict) -> dict:
     outs = [Output(**o) for o in rec["outputs"]]
     temps, vdds = rec["temps"], rec["vdds"]
     it0, ilow = temps.index(T0), vdds.index(min(vdds))
-    # turn-on from the output that turns on last
-    ons = [_turn_on(rec["sweep"]["vdd"], rec["sweep"][o.pin], rec["op"][o.pin][it0][ilow]) for o in outs]
-    von, vw = max(ons)
-    if von + 3 * vw > min(vdds):
-        raise TigmoError(f"turn-on at {von:.3f} V (width {vw * 1e3:.0f} mV) reaches into the supply range")
+    # below the range: the outputs fall away where the sweep down from the running state leaves
+    # them; the model turns them off VW_OFF-wide, VON_BELOW under the lowest supply still holding
+    v_ok = max(_turn_off(rec["sweep"]["vdd"], rec["sweep"][o.pin], rec["op"][o.pin][it0][ilow]) for o in outs)
+    if v_ok > min(vdds) + 1e-9:
+        raise TigmoError(f"the outputs leave their value below {v_ok:.3g} V, inside the supply range")
+    von, vw = v_ok - VON_BELOW, VW_OFF
 
     def en(v):
         return 0.5 * (1 + math.tanh((v - von) / vw))
@@ -349,7 +473,9 @@ def fit(rec: dict) -> dict:
 # ---- render, compile -------------------------------------------------------------------------
 def render_va(params: dict, pins: list[str], fit_file: str = "fit.json") -> str:
     name = f"{params['block']}_va"
-    return render(TEMPLATE.read_text(), name=name, block=params["block"], pins=pins, vdd="vdd", vss="vss",
+    for o in params["outputs"]:
+        o["expr"] = poly_expr(o["pin"])
+    return render(TEMPLATE.read_text(), iq_expr=poly_expr("iq"), name=name, block=params["block"], pins=pins, vdd="vdd", vss="vss",
                   outputs=params["outputs"], iq=params["iq"], von=params["von"], vw=params["vw"],
                   tau=params["tau"], t0=f"{T0:g}", v0=f"{V0:g}",
                   temps=[f"{t:g}" for t in TEMPS], vdds=[f"{v:g}" for v in VDDS], fit_file=fit_file,
@@ -396,9 +522,23 @@ def compare(tr: dict, va: dict, tol: dict = TOL) -> list[dict]:
                     w = (e, f"{t:g}C/{v:g}V")
         return w
 
+    def worst_all(key, rel):
+        e1, w1 = worst(tr["op"][key], va["op"][key], rel)
+        e2, w2 = worst_val(tr["val"]["op"][key], va["val"]["op"][key], rel)
+        return (e1, w1) if e1 >= e2 else (e2, w2 + " (validation)")
+
+    def worst_val(a, b, rel):
+        w = (0.0, "")
+        for i, t in enumerate(tr["val"]["temps"]):
+            for j, v in enumerate(tr["val"]["vdds"]):
+                e = abs(b[i][j] - a[i][j]) / (abs(a[i][j]) if rel else 1.0)
+                if e > w[0] or not w[1]:
+                    w = (e, f"{t:g}C/{v:g}V")
+        return w
+
     for o in (Output(**x) for x in tr["outputs"]):
         rel = o.kind == "i"
-        e, where = worst(tr["op"][o.pin], va["op"][o.pin], rel)
+        e, where = worst_all(o.pin, rel)
         lim = tol["i_rel"] if rel else tol["v_abs"]
         rows.append(dict(quantity=f"{o.pin} (T, VDD)", error=e, tol=lim, unit="rel" if rel else "V",
                          where=where, passed=e <= lim))
@@ -418,7 +558,7 @@ def compare(tr: dict, va: dict, tol: dict = TOL) -> list[dict]:
         lim_t = max(tol["t_startup_rel"] * ta, tol["t_startup_abs"])
         rows.append(dict(quantity=f"{o.pin} start-up time", error=abs(tb - ta), tol=lim_t, unit="s",
                          where=f"{RAMP * 1e6:g} us ramp", ref=ta, model=tb, passed=abs(tb - ta) <= lim_t))
-    e, where = worst(tr["op"]["idd"], va["op"]["idd"], True)
+    e, where = worst_all("idd", True)
     rows.append(dict(quantity="supply current (T, VDD)", error=e, tol=tol["i_rel"], unit="rel", where=where,
                      passed=e <= tol["i_rel"]))
     return rows

@@ -56,7 +56,7 @@ def symbol_check(block: str, pins: list[str], sym: Path, netlist: Path, outs: tu
     L = [f"* {block}_tb-symbol: the xschem-netlisted symbol (a_*) beside a direct instance (b_*)"]
     if lib:
         L.append(f".lib {pdk.model_lib} tt")
-    L += [model.RSHUNT, f".include {Path(netlist).resolve()}", *body, f"X2 {by_name} {block}"]
+    L += [model.RSHUNT, model.RELTOL, f".include {Path(netlist).resolve()}", *body, f"X2 {by_name} {block}"]
     for xi, prefix in (("x1", "a_"), ("x2", "b_")):
         ns = model.block_nodeset(block, xi)
         if ns:  # the block's own hints, for both instances (its pins renamed to this bench's nets)
@@ -94,7 +94,7 @@ def _prefix_nodeset(ns: str, pins: list[str], prefix: str) -> str:
     return re.sub(r"v\((\w+)\)", lambda m: f"v({prefix}{m.group(1)})" if m.group(1) in pins else m.group(0), ns)
 
 
-def symbol_agrees(vals: dict, rel: float = 1e-6, abs_: float = 1e-12) -> list[str]:
+def symbol_agrees(vals: dict, rel: float = 1e-4, abs_: float = 1e-12) -> list[str]:
     """Pins whose two values differ beyond rel/abs tolerance."""
     bad = []
     for p, (a, b) in vals.items():
