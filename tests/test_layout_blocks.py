@@ -27,6 +27,7 @@ BUILD = ROOT / "build" / "tests" / "layout_blocks"
 # block -> (net to open, unit cell to mis-size, matched instance to move (dx nm), area goal um2)
 BLOCKS = {
     "bandgap": dict(open="x", missize="bandgap_b3_p_mirror_u", move=("Q21", 100), goal=20000),
+    "cgm_bias": dict(open="nref", missize="cgm_bias_b0_n_mirror_u", move=("mirror_A0_1", 100), goal=5000),
 }
 
 

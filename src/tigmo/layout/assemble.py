@@ -40,7 +40,8 @@ from tigmo.layout.stack import PAD3_HALF, PIN_SEP, mos_stack
 from tigmo.layout.tech import SKY130, Tech, nm, um
 from tigmo.layout.via import cut_row
 
-ROW_CLEAR = 400  # pin pads of a row to the channel next to it
+ROW_CLEAR = 150  # pin pads of a row to the channel next to it (its first track's pads then
+#                  keep the 300 nm met3 space: TRACK_MARGIN - pad half + ROW_CLEAR)
 TAP_OFF = 400  # a row's tap stripe: its top this far below the row's diffusion
 MIN_GAP = 100  # between the outlines (implants, wells) of neighbouring unit cells
 GROUP_GAP = 1000  # between two groups sharing a row
@@ -64,6 +65,7 @@ class Group:
     claimed for the symmetry check, others fill their rows in order.
     cols: units per row (dummies not counted).
     beside: continue on the last row of the previous group (to its right) instead of new rows.
+    split / chunk: how a series stack is cut into units (see ``_group_units``).
     """
 
     name: str
@@ -72,12 +74,17 @@ class Group:
     matched: bool = True
     dummies: bool = True
     beside: bool = False
+    split: bool = False  # one gate per unit even for a single series stack
+    chunk: int = 0  # at most this many series gates per unit (0: the whole stack)
+    flow: bool = False  # unmatched: pour the gates into rows of the section's width, a stack
+    #                     running on into the next row (its joint is routed)
 
 
 @dataclass(frozen=True)
 class MosSection:
     name: str
     groups: tuple[Group, ...]  # bottom to top
+    width: float = 0.0  # um of row (dummies included) that flow groups fill
 
 
 @dataclass(frozen=True)
@@ -178,7 +185,11 @@ def _oriented(st: Stack, rails: set[str]) -> tuple[str, ...]:
 
 # ---- MOS section -------------------------------------------------------------------------
 def _group_units(sch: Schematic, g: Group, rails: set[str]) -> tuple[dict, tuple]:
-    """letter -> list of unit netmaps; and the common unit shape (kind, vt, w, l, k, body)."""
+    """letter -> list of (gates in series, netmap) per unit; and the shape (kind, vt, w, l, body).
+
+    A stack becomes m units of s gates; single gates when the columns share their inner nodes
+    (m > 1 and s > 1) or the group asks (``split``); chunks of at most ``chunk`` gates for a
+    long single stack (the chunks' joints are routed)."""
     shapes, units = set(), {}
     for letter, sname in g.letters:
         if sname not in sch.stacks:
@@ -186,21 +197,30 @@ def _group_units(sch: Schematic, g: Group, rails: set[str]) -> tuple[dict, tuple
                              f"(has {', '.join(sorted(sch.stacks))})")
         st = sch.stacks[sname]
         nets = _oriented(st, rails)
-        split = st.m > 1 and st.s > 1  # the columns share their inner nodes: one gate per unit
-        k = 1 if split else st.s
-        shapes.add((st.kind, st.vt, st.w, st.l, k, st.body))
+        shapes.add((st.kind, st.vt, st.w, st.l, st.body))
+        if g.split or (st.m > 1 and st.s > 1):
+            cuts = [(i, i + 1) for i in range(st.s)]
+        elif g.chunk and st.s > g.chunk:
+            n = math.ceil(st.s / g.chunk)
+            sizes = [st.s // n + (1 if i < st.s % n else 0) for i in range(n)]
+            starts = [sum(sizes[:i]) for i in range(n)]
+            cuts = [(a, a + s2) for a, s2 in zip(starts, sizes)]
+        else:
+            cuts = [(0, st.s)]
         maps = []
         for _ in range(st.m):
-            if split:
-                for i in range(st.s):
-                    maps.append({"SD0": nets[i], "SD1": nets[i + 1], "G": st.gate})
-            else:
-                mp = {f"SD{j}": n for j, n in enumerate(nets)}
+            for a, b in cuts:
+                mp = {f"SD{j}": nets[a + j] for j in range(b - a + 1)}
                 mp["G"] = st.gate
-                maps.append(mp)
+                maps.append((b - a, mp, (st.vt, st.w, st.l)))
         units[letter] = maps
+    if g.flow:  # a flow group may mix sizes: one kind and body is enough
+        shapes = {(k, "", 0.0, 0.0, b) for k, _, _, _, b in shapes}
     if len(shapes) != 1:
-        raise TigmoError(f"group {g.name}: its stacks differ in kind, size, series count or body: {sorted(shapes)}")
+        raise TigmoError(f"group {g.name}: its stacks differ in kind, size or body: {sorted(shapes)}")
+    ks = {k for v in units.values() for k, _, _ in v}
+    if g.matched and len(ks) != 1:
+        raise TigmoError(f"group {g.name}: matched units must have one series count (got {sorted(ks)})")
     return units, shapes.pop()
 
 
@@ -212,23 +232,67 @@ def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, ra
     row_group: list[str] = []  # the group whose pattern made each row
     claims = []
     kinds, bodies = set(), set()
+    matched = {g.name for g in sec.groups if g.matched}
+    pins_of = {}
+    g5 = tech.rule("grid")
+    x_left = RING_W + RING_GAP
+
+    def pin_info(cell: Block):
+        if cell.name not in pins_of:
+            pins_of[cell.name] = _pins_of(cell)
+        return pins_of[cell.name]
+
+    def span(cell):
+        bb = cell.cell.bbox()
+        ps = pin_info(cell)
+        return bb, min(x for x, _ in ps.values()), max(x for x, _ in ps.values())
+
+    def next_x(prev_ox, prev_cell, cell, gap=0):
+        """Where ``cell`` goes after ``prev_cell`` (outline and pin spacing), on the grid."""
+        bb, lo, hi = span(cell)
+        if prev_cell is None:
+            ox = x_left - bb.left
+        else:
+            pbb, plo, phi = span(prev_cell)
+            ox = prev_ox + max(pbb.right - bb.left + MIN_GAP, phi - lo + PIN_SEP) + gap
+        return -(-ox // g5) * g5
+
     for g in sec.groups:
-        units, (kind, vt, w, l, k, body) = _group_units(sch, g, rails)
+        units, (kind, vt, w, l, body) = _group_units(sch, g, rails)
         kinds.add(kind)
         bodies.add(body)
         counts = {c: len(v) for c, v in units.items()}
-        if g.matched:
+        if g.flow:  # the edge dummies take the first stack's size
+            vt, w, l = next(iter(units.values()))[0][2]
+            pattern = ()
+        elif g.matched:
             pattern = arrange(counts, g.cols)
         else:
             seq = [c for c, _ in g.letters for _ in range(counts[c])]
             pattern = tuple("".join(seq[i:i + g.cols]) for i in range(0, len(seq), g.cols))
-        cell = mos_stack(kind, w, l, k, vt, name=f"{name}_{g.name}_u", layout=ly, tech=tech)
-        filler = (mos_stack(kind, w, l, k, vt, tie=True, name=f"{name}_{g.name}_f", layout=ly, tech=tech)
+        ks = sorted({k for v in units.values() for k, _, _ in v})
+        cells = {} if g.flow else {
+            k: mos_stack(kind, w, l, k, vt, name=f"{name}_{g.name}_u" + (f"{k}" if len(ks) > 1 else ""),
+                         layout=ly, tech=tech) for k in ks}
+        cell = cells.get(ks[0])
+        filler = (mos_stack(kind, w, l, ks[0], vt, tie=True, name=f"{name}_{g.name}_f", layout=ly, tech=tech)
                   if any(FILL in r for r in pattern) else None)
         dummy = (mos_stack(kind, w, min(l, DUMMY_L), 1, vt, tie=True, name=f"{name}_{g.name}_d",
                            layout=ly, tech=tech) if g.dummies else None)
         it = {c: iter(v) for c, v in units.items()}
         grows = []
+        if g.flow:
+            if g.matched or not sec.width:
+                raise TigmoError(f"group {g.name}: flow needs an unmatched group and a section width")
+            def cell_of(k, size, g=g, cells=cells, kind=kind):
+                vt2, w2, l2 = size
+                key = (k, size)
+                if key not in cells:
+                    cells[key] = mos_stack(kind, w2, l2, k, vt2, name=f"{name}_{g.name}_u{len(cells)}",
+                                           layout=ly, tech=tech)
+                return cells[key]
+            grows = _flow(g, units, cell_of, dummy, body, x_left + nm(sec.width), next_x, span)
+            pattern = ()
         for ri, prow in enumerate(pattern):
             row = []
             if dummy:
@@ -237,8 +301,8 @@ def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, ra
                 if c == FILL:
                     row.append((filler, {"B": body}, FILL, f"{g.name}_F{ri}_{ci}", g.name, "fill"))
                 else:
-                    mp = dict(next(it[c]))
-                    row.append((cell, mp, c, f"{g.name}_{c}{ri}_{ci}", g.name, ""))
+                    k, mp, _ = next(it[c])
+                    row.append((cells[k], dict(mp), c, f"{g.name}_{c}{ri}_{ci}", g.name, ""))
             if dummy:
                 row.append((dummy, {"B": body}, FILL, f"{g.name}_DR{ri}", g.name, "edge"))
             grows.append(row)
@@ -260,28 +324,14 @@ def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, ra
             if row[i][5] == "edge" and i not in (live[0], live[-1]):
                 row[i] = row[i][:5] + ("inner",)
     kind, body = kinds.pop(), bodies.pop()
-    pins_of = {}
-
-    def pin_info(cell: Block):
-        if cell.name not in pins_of:
-            pins_of[cell.name] = _pins_of(cell)
-        return pins_of[cell.name]
-
-    # x positions: a group's cells on one pitch; other neighbours by outline and pin spacing
-    def span(cell):
-        bb = cell.cell.bbox()
-        ps = pin_info(cell)
-        return bb, min(x for x, _ in ps.values()), max(x for x, _ in ps.values())
-
+    # x positions: a matched group's cells on one pitch; other neighbours by outline and pins
     pitch = {}
     for row in rows:
         for e in row:
-            if e is not None and e[5] not in ("edge", "inner"):
+            if e is not None and e[5] not in ("edge", "inner") and e[4] in matched:
                 bb, lo, hi = span(e[0])
                 p = max(bb.width() + MIN_GAP, hi - lo + PIN_SEP)
                 pitch[e[4]] = max(pitch.get(e[4], 0), p)
-    g5 = tech.rule("grid")
-    x_left = RING_W + RING_GAP
     placed = []  # (row index, cell, netmap, letter, inst, group, kind, ox)
     for ri, row in enumerate(rows):
         ox, prev = None, None
@@ -291,15 +341,11 @@ def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, ra
                 gap = GROUP_GAP
                 continue
             cell = e[0]
-            bb, lo, hi = span(cell)
-            if prev is None:
-                ox = x_left - bb.left
-            elif prev[1][4] == e[4] and prev[1][5] not in ("edge", "inner") and e[5] not in ("edge", "inner"):
-                ox = prev[0] + pitch[e[4]]
+            if prev is not None and prev[1][4] == e[4] and e[4] in matched \
+                    and prev[1][5] not in ("edge", "inner") and e[5] not in ("edge", "inner"):
+                ox = -(-(prev[0] + pitch[e[4]]) // g5) * g5
             else:
-                pbb, plo, phi = span(prev[1][0])
-                ox = prev[0] + max(pbb.right - bb.left + MIN_GAP, phi - lo + PIN_SEP) + gap
-            ox = -(-ox // g5) * g5
+                ox = next_x(prev[0] if prev else 0, prev[1][0] if prev else None, cell, gap)
             gap = 0
             placed.append((ri, e, ox))
             prev = (ox, e)
@@ -311,7 +357,7 @@ def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, ra
         bb = cell.cell.bbox()
         ps = pin_info(cell)
         lo_r[ri] = min(lo_r[ri], bb.bottom, min(y for _, y in ps.values()) - PAD3_HALF,
-                       -(TAP_OFF + RING_W + tech.rule("implant.diff_enc")))
+                       -(TAP_OFF + RING_W + tech.rule("implant.diff_enc")) if _striped(ri) else 0)
         hi_r[ri] = max(hi_r[ri], bb.top, max(y for _, y in ps.values()) + PAD3_HALF)
     # a matched group's rows stand on one pitch: same extents, same channels between them
     same = {}
@@ -385,8 +431,9 @@ def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, ra
     inner_box = content_box(blk).enlarged(RING_GAP, RING_GAP)
     inner_box = db.Box(RING_W, RING_W, inner_box.right, max(inner_box.top, y + RING_GAP))
     guard_ring(blk, inner_box, "p" if kind == "n" else "n", body, label=False)
-    for ri in range(nrows):  # a tap stripe under every row (latch-up: taps within 15 um)
-        _tap_stripe(blk, inner_box, row_y[ri] - TAP_OFF - RING_W, kind, tech)
+    for ri in range(nrows):  # a tap stripe under every other row (latch-up: taps within 15 um)
+        if _striped(ri):
+            _tap_stripe(blk, inner_box, row_y[ri] - TAP_OFF - RING_W, kind, tech)
     # edge dummies: a met1 strap from the outer S/D strip to the ring
     for ri, e, ox in placed:
         cell, mp, letter, inst, gname, dk = e
@@ -430,6 +477,70 @@ def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, ra
         pat = tuple("".join(c for _, c in sorted(v)) for _, v in sorted(rowsp.items()))
         blk.groups.append(GroupClaim(f"{sec.name}.{gname}", cname, pat))
     return out
+
+
+def _striped(row: int) -> bool:
+    """Rows with a tap stripe under them: every other one from the second (the first stands on
+    the ring's bottom band; rows are a few um tall, so every diffusion stays well within the
+    15 um latch-up distance of a tap)."""
+    return row % 2 == 1
+
+
+def _flow(g: Group, units: dict, cell_of, dummy, body: str, x_max: int, next_x, span) -> list:
+    """Rows of a flow group: each stack's gates poured left to right, as many per unit as the
+    row still holds; a stack that does not fit runs on in the next row."""
+    runs = []  # (letter, nets of the run, gate, size)
+    for letter, maps in units.items():
+        for k, mp, size in maps:
+            runs.append((letter, [mp[f"SD{j}"] for j in range(k + 1)], mp["G"], size))
+    rows, row, x, prev = [], [], None, None
+
+    def open_row():
+        nonlocal row, x, prev
+        row = []
+        if dummy:
+            row.append((dummy, {"B": body}, FILL, f"{g.name}_DL{len(rows)}", g.name, "edge"))
+            x, prev = next_x(0, None, dummy), dummy
+        else:
+            x, prev = None, None
+
+    def close_row():
+        if dummy:
+            row.append((dummy, {"B": body}, FILL, f"{g.name}_DR{len(rows)}", g.name, "edge"))
+        rows.append(row)
+
+    def fits(cell, ox):
+        end = ox + span(cell)[0].right
+        if dummy:
+            end = next_x(ox, cell, dummy) + span(dummy)[0].right
+        return end <= x_max
+
+    open_row()
+    n = 0
+    for letter, nets, gate, size in runs:
+        while len(nets) > 1:
+            s = len(nets) - 1
+            k = s
+            while k >= 1:
+                cell = cell_of(k, size)
+                ox = next_x(x, prev, cell) if prev is not None else next_x(0, None, cell)
+                if fits(cell, ox):
+                    break
+                k -= 1
+            if k == 0:
+                if not row or all(e[5] == "edge" for e in row):
+                    raise TigmoError(f"group {g.name}: one gate does not fit the section width")
+                close_row()
+                open_row()
+                continue
+            mp = {f"SD{j}": nets[j] for j in range(k + 1)}
+            mp["G"] = gate
+            row.append((cell, mp, letter, f"{g.name}_{letter}{n}", g.name, ""))
+            n += 1
+            x, prev = ox, cell
+            nets = nets[k:]
+    close_row()
+    return rows
 
 
 def _tap_stripe(blk: Block, inner: db.Box, y0: int, kind: str, tech: Tech) -> None:
@@ -565,11 +676,14 @@ def cell_w(cell: Block) -> float:
 
 
 def _cap_pin_x(x0: int, x1: int, avoid: list[int]) -> tuple[int, int]:
-    """Two x positions over [x0, x1] at least 1 um from every pin in ``avoid``, 0.8 um apart."""
+    """Two x positions over [x0, x1], 0.8 um apart, whose met3 verticals clear the resistor
+    head pads and verticals at ``avoid``: two pads on neighbouring track levels must be a pad
+    and a space apart in x."""
+    clear = 2 * PAD3_HALF + 300 + 5
     got = []
     x = x0 + 1000
     while x < x1 - 1000 and len(got) < 2:
-        if all(abs(x - a) >= 1000 for a in avoid) and (not got or x - got[-1] >= 900):
+        if all(abs(x - a) >= clear for a in avoid) and (not got or x - got[-1] >= 900):
             got.append(x)
         x += 50
     if len(got) < 2:
