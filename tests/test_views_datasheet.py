@@ -55,7 +55,7 @@ def _tables(md: str) -> list[list[list[str]]]:
     return tables
 
 
-def numbers_differ(md: str, spec, chk: dict, comp: list | None, lef_ab) -> list[str]:
+def numbers_differ(md: str, spec, chk: dict, comp: list | None, lef_ab, views_error: str | None = None) -> list[str]:
     """Every difference between the numbers printed in `md` and the result files."""
     errs = []
     units = {r.id: r.unit for r in spec.rows}
@@ -141,7 +141,7 @@ def numbers_differ(md: str, spec, chk: dict, comp: list | None, lef_ab) -> list[
                     errs.append(f"size line {line} vs LEF {lef_ab.width} x {lef_ab.height} nm")
             checked_lines.add(line)
     # any other line with a digit must only repeat spec text (title, descriptions) or file names
-    allowed = [spec.title, spec.block] + [p.get("desc", "") for p in spec.pins]
+    allowed = [spec.title, spec.block] + [p.get("desc", "") for p in spec.pins] + [r.id for r in spec.rows]
     for line in md.splitlines():
         if line.startswith("|") or line in checked_lines:
             continue
@@ -150,7 +150,11 @@ def numbers_differ(md: str, spec, chk: dict, comp: list | None, lef_ab) -> list[
             if a:
                 rest = rest.replace(a, "")
         if line.startswith("- ") and "(" in line and any(line.startswith(f"- {r['figure']} (") for r in chk["rows"]):
-            continue  # an error reason, copied from check.json
+            reason = line.split("): ", 1)[-1]
+            if any(reason in r.get("errors", []) for r in chk["rows"]):
+                continue  # an error reason, copied from check.json
+        if line.startswith("- Verilog-A model not made: ") and views_error and line.endswith(views_error):
+            continue  # the views stage's own error, copied from views.json
         if re.search(r"\d", rest):
             errs.append(f"unchecked number in: {line}")
     return errs
@@ -187,9 +191,15 @@ def case(tmp_path_factory):
     return spec, src, md
 
 
+def _views_error(src):
+    vj = src.views / "views.json" if src.views else None
+    return json.loads(vj.read_text()).get("model_error") if vj and vj.is_file() else None
+
+
 def _inputs(spec, src):
     chk = json.loads(src.check.read_text())
-    comp = json.loads((src.views / "compare.json").read_text()) if src.views else None
+    cp = src.views / "compare.json" if src.views else None
+    comp = json.loads(cp.read_text()) if cp and cp.is_file() else None
     lp = src.views / f"{spec.block}.lef" if src.views else None
     return chk, comp, (lef.read_lef(lp) if lp and lp.is_file() else None)
 
@@ -245,4 +255,4 @@ def test_committed_datasheet_matches_results(block):
         pytest.fail(f"datasheet committed but its results are missing: {exc}")
     spec = load_spec(block)
     chk, comp, ab = _inputs(spec, src)
-    assert numbers_differ(md.read_text(), spec, chk, comp, ab) == []
+    assert numbers_differ(md.read_text(), spec, chk, comp, ab, _views_error(src)) == []

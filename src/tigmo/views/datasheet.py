@@ -318,11 +318,12 @@ def generate(block: str, src: Sources | None = None, docs: Path = ROOT / "docs",
     key = key_figure or KEY_FIGURE.get(block)
     p = plot_vs_temp(spec, meas, key, char, png(f"{key}_vs_temp"), temp_curves(extra, key)) if key else None
     L.append(f"![{key} vs temperature]({p.name})" if p else f"- {key} vs temperature: not in the results.")
-    samples = (extra.get("mc") or {}).get("samples")
+    mc = extra.get("mc") or {}
+    # Monte Carlo samples of the key figure: extra.mc[<figure>].samples, or extra.mc.samples
+    samples = (mc.get(key) or {}).get("samples") if isinstance(mc.get(key), dict) else mc.get("samples")
     if samples and key:
-        mc = extra["mc"]
-        p = plot_histogram(samples, spec, key, f"{block} {key}, tt 27 C 1.8 V, seed {mc.get('seed', '?')}",
-                           png("mc_hist"))
+        p = plot_histogram(samples, spec, key, f"{block} {key}, {mc.get('cond', 'tt 27 C 1.8 V')}, "
+                           f"seed {mc.get('seed', '?')}", png("mc_hist"))
         L += ["", f"![Monte Carlo histogram]({p.name})"]
     else:
         L += ["", "- Monte Carlo histogram: no samples in the results."]
@@ -369,7 +370,10 @@ def generate(block: str, src: Sources | None = None, docs: Path = ROOT / "docs",
             t = fmt(c["tol"], u) if u else f"{fmt(c['tol'] * 100, '')} %"
             L.append(f"| {c['quantity']} | {e} | {t} | {c['where']} | {'PASS' if c['passed'] else 'FAIL'} |")
     else:
-        L.append("- no model comparison in the results (run `make views`).")
+        vj = src.views / "views.json" if src.views else None
+        err = json.loads(vj.read_text()).get("model_error") if vj and vj.is_file() else None
+        L.append(f"- Verilog-A model not made: {err}" if err else
+                 "- no model comparison in the results (run `make views`).")
     L.append("")
     out = docs / f"datasheet_{block}.md"
     out.parent.mkdir(parents=True, exist_ok=True)

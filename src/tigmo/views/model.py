@@ -185,9 +185,9 @@ def char_decks(block: str, pins: list[str], outs: tuple[Output, ...], dut: str, 
     Every point is solved afresh and checked; one that fails the check is solved again from a
     reset at a temperature RETRY_DT away (physically the same point: the false solutions belong to
     the solver's path, not the circuit) and the temperature used is reported."""
-    op = []
-    for ts, vs in ((temps, vdds), (VAL_TEMPS, VAL_VDDS)):
-        op += _op_loop(ts, vs, outs, valid)
+    half = (len(temps) + 1) // 2  # two op decks: the grid's lower and upper temperatures
+    op_a = _op_loop(temps[:half], vdds, outs, valid)
+    op_b = _op_loop(temps[half:], vdds, outs, valid) + _op_loop(VAL_TEMPS, VAL_VDDS, outs, valid)
     # the sweep comes down from the running state: where the outputs collapse as the supply falls
     dyn = [f"set temp = {T0:g}", f"alter vdd dc = {V0:g}",
            f"dc vdd {max(vdds):g} 0 {-SWEEP_STEP:g}", "let sw_v = v(vdd)", "echo @@ sw_vdd $&sw_v"]
@@ -200,7 +200,7 @@ def char_decks(block: str, pins: list[str], outs: tuple[Output, ...], dut: str, 
         dyn += [f"let acr_{o.pin} = real({_q(o)})", f"let aci_{o.pin} = imag({_q(o)})",
                 f"echo @@ acr_{o.pin} $&acr_{o.pin}", f"echo @@ aci_{o.pin} $&aci_{o.pin}"]
     return {part: "\n".join(_head(block, part, outs, dut, lib, osdi, nodeset) + body + _TAIL)
-            for part, body in (("op", op), ("dyn", dyn))}
+            for part, body in (("op_a", op_a), ("op_b", op_b), ("dyn", dyn))}
 
 
 def read_final_state(raw: Path) -> dict[str, float]:
@@ -290,7 +290,10 @@ def characterise(block: str, pins: list[str], outs: tuple[Output, ...], dut: str
     for r in got:
         if isinstance(r, Exception):
             raise r
-    res = {k: v for r in [st, *got] for k, v in r.items()}
+    res: dict[str, list[float]] = {}
+    for r in [st, *got]:  # the op decks report the same keys for different points: concatenate
+        for k, v in r.items():
+            res.setdefault(k, []).extend(v)
     rec = {"block": block, "temps": list(TEMPS), "vdds": list(VDDS), "t0": T0, "v0": V0,
            "outputs": [asdict(o) for o in outs], "op": {}, "sweep": {"vdd": res["sw_vdd"]},
            "ac": {"f": res["ac_f"]}, "tran": {"t": res["tr_t"], "vdd": res["tr_vdd"]}, "t_startup": {},
