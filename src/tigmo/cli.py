@@ -55,7 +55,14 @@ VERBS = {
     "sim": (_block_entry("check", "sim"), "run a block's benches and write results/JSON"),
     "check": (_block_entry("check", "main"), "run the benches and print the spec check"),
     "layout": (_block_entry("layout", "main"), "generate a block's layout from its sizing"),
+    "views": (lambda a: _views("cli_views", a), "symbol, LEF and Verilog-A model of a block (--release copies them to docs/views)"),
+    "datasheet": (lambda a: _views("cli_datasheet", a), "generate docs/datasheet_<block>.md from the results"),
 }
+
+
+def _views(fn: str, args) -> None:
+    from tigmo.views import stage
+    getattr(stage, fn)(args)
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -77,6 +84,7 @@ def main(argv: list[str] | None = None) -> int:
         sp.add_argument("--corners", help="comma-separated corners to run (default: the spec's)")
         sp.add_argument("--mc", type=int, help="Monte Carlo runs (default 30 short, 300 full)")
         sp.add_argument("--layout", action="store_true", help="also check the extracted layout")
+        sp.add_argument("--release", action="store_true", help="views: copy the views to docs/views/<block>")
         sp.set_defaults(fn=fn)
     args = p.parse_args(argv)
     if not args.verb:
