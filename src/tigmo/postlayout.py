@@ -3,18 +3,24 @@
 Magic extracts the flat layout with every coupling and ground capacitance (``ext2spice
 cthresh 0``) and, on the nets named in ``rc_nets`` (those of the resistors and the PNP
 emitters, where series resistance matters), the wiring resistance too (``extresist``). The
-result is turned into a drop-in replacement of the schematic subcircuit: the same name and the
-same pin order, so a block's benches include it unchanged. ``break_node`` opens a loop at a
-node of such a netlist for a Tian probe (the drivers' terminals move to ``<node>o``).
+result is turned into a drop-in replacement of the schematic subcircuit: the same name, the
+same pin order and the schematic's instance names (:func:`rename_like`), so a block's benches,
+probe edits and operating-point reads run on it unchanged.
 
-The rest of the flow (which benches, which conditions) belongs to each block's
-``postlayout`` module; :func:`side_by_side` prints schematic and layout figures together.
+:func:`main` is `python -m tigmo check <block> --layout`: lay out and sign off, extract, run the
+block's own ``measure`` on the schematic and on the extracted netlist under the same plan
+(tt 27 C 1.8 V, ss 125 C 1.62 V, ff -40 C 1.98 V and a 30-sample fixed-seed Monte Carlo unless
+``--corners``/``--mc`` say otherwise), print the spec check with both views side by side and
+the figures that moved by more than 2 % (2 dB, 5 degrees), and write
+build/<block>/layout/check_layout.json.
 """
 from __future__ import annotations
 
+import importlib
 import json
 import math
 import re
+import sys
 import time
 from pathlib import Path
 
@@ -114,36 +120,6 @@ _MOS = re.compile(r"sky130_fd_pr__[np]fet")
 _MIM = re.compile(r"sky130_fd_pr__cap_mim")
 
 
-def break_node(text: str, node: str, move_caps: bool) -> str:
-    """Open the loop at ``node`` for a Tian probe: the MOS drain/source terminals on it (the
-    drivers) and, with ``move_caps``, the MIM terminals on it, move to ``<node>o``; gates and
-    parasitic capacitors stay; the probe sources join the two as in the schematic's probe."""
-    out, moved = [], 0
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0][:1] in "xX" and len(words) > 5:
-            mi = next((i for i, w in enumerate(words) if w.startswith("sky130_")), None)
-            if mi is not None and _MOS.match(words[mi]) and mi == 5:
-                for i in (1, 3):
-                    if words[i] == node:
-                        words[i] = node + "o"
-                        moved += 1
-                line = " ".join(words)
-            elif mi is not None and _MIM.match(words[mi]) and move_caps:
-                for i in range(1, mi):
-                    if words[i] == node:
-                        words[i] = node + "o"
-                        moved += 1
-                line = " ".join(words)
-        if line.startswith(".ends"):
-            out.append(f"Vtian {node}o {node} dc 0 ac {{tian_v}}")
-            out.append(f"Itian 0 {node} dc 0 ac {{tian_i}}")
-        out.append(line)
-    if not moved:
-        raise TigmoError(f"no driver on node {node} in the extracted netlist (is the net named?)")
-    return "\n".join(out) + "\n"
-
-
 def rc_nets_of(sch, rails: tuple[str, ...]) -> list[str]:
     """Nets where wiring resistance matters: every resistor and PNP emitter terminal, not the rails."""
     nets = set()
@@ -184,3 +160,182 @@ def moves(spec, rows_s, rows_l) -> list[dict]:
 def write_json(path: Path, data) -> None:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(data, indent=1, default=float))
+
+
+def _base(net: str) -> str:
+    """A net's name without the sub-node suffix extresist gives it (``vref.t16`` -> ``vref``)."""
+    return re.sub(r"\.[tn]\d+$", "", net)
+
+
+def _signature(model: str, nets: list[str], params: dict) -> tuple[tuple, tuple]:
+    """(what identifies a device apart from its size and S/D order, its sizes in um)."""
+    from tigmo.layout.res import res_model
+    from tigmo.layout.tech import nm
+
+    b = [_base(n) for n in nets]
+    f = lambda k: float(params[k])  # noqa: E731
+    if _MOS.match(model):
+        return (model, b[1], b[3], frozenset((b[0], b[2]))), (f("w"), f("l"))
+    if model.startswith("sky130_fd_pr__res_xhigh_po"):
+        if "w" in params:  # a schematic line: the fixed-width name Magic extracts at those widths
+            model = res_model(nm(f("w")))
+        size = (f("l"), f("w")) if model == "sky130_fd_pr__res_xhigh_po" else (f("l"),)
+        return (model, frozenset((b[0], b[1])), b[2]), size
+    if _MIM.match(model):
+        return (model, b[0], b[1]), (f("w"), f("l"))
+    return (model, *b), ()
+
+
+def _same_size(a: tuple, b: tuple, tol: float = 0.01) -> bool:
+    return len(a) == len(b) and all(abs(x - y) <= tol * max(abs(x), abs(y), 1e-9) for x, y in zip(a, b))
+
+
+def _xline(line: str):
+    words = line.split()
+    mi = next((i for i, w in enumerate(words) if w.startswith("sky130_")), None)
+    if not words or words[0][:1] not in "xX" or mi is None:
+        return None
+    params = {}
+    for kv in words[mi + 1:]:
+        k, _, v = kv.partition("=")
+        params[k.lower()] = v
+    return words[0], words[1:mi], words[mi], words[mi + 1:], params
+
+
+def rename_like(extracted: str, schematic: str) -> tuple[str, int]:
+    """Give the extracted devices the schematic's instance names (and its S/D order), so that
+    benches that read a device's operating point by name run on the extracted netlist too.
+
+    Devices are matched by model, size and nets (every net of a Tigmo layout is named after
+    the schematic's); a schematic line with ``m=N`` maps to N devices ``<name>_m<i>``; a device
+    with no schematic twin (a dummy) is named ``xdummy<i>``. Returns (text, dummies).
+    """
+    pool: dict[tuple, list[tuple[str, list[str]]]] = {}
+    for line in schematic.splitlines():
+        x = _xline(line)
+        if x is None:
+            continue
+        name, nets, model, _, params = x
+        m = int(float(params.get("m", 1)))
+        key, size = _signature(model, nets, params)
+        for i in range(m):
+            pool.setdefault(key, []).append((name if m == 1 else f"{name}_m{i}", nets, size))
+    out, dummies = [], 0
+    for line in extracted.splitlines():
+        x = _xline(line)
+        if x is None:
+            out.append(line)
+            continue
+        name, nets, model, rest, params = x
+        key, size = _signature(model, nets, params)
+        cands = [c for c in pool.get(key, []) if _same_size(c[2], size)]
+        if not cands:
+            if len({_base(n) for n in nets}) == 1:  # every terminal on one net: a dummy
+                out.append(" ".join([f"xdummy{dummies}"] + nets + [model] + rest))
+                dummies += 1
+                continue
+            raise TigmoError(f"extracted device {name} ({model} on {', '.join(nets)}) has no "
+                             "counterpart in the schematic")
+        new, snets, _ = cands[0]
+        pool[key].remove(cands[0])
+        if _MOS.match(model) and _base(nets[0]) != snets[0] and _base(nets[2]) == snets[0]:
+            nets = [nets[2], nets[1], nets[0], nets[3]]
+        out.append(" ".join([new] + nets + [model] + rest))
+    left = [c[0] for v in pool.values() for c in v]
+    if left:
+        raise TigmoError(f"schematic devices missing from the extracted netlist: {', '.join(left[:5])}")
+    return "\n".join(out) + "\n", dummies
+
+
+def _mc(extra: dict) -> dict:
+    mc = dict(extra.get("mc") or {})
+    mc.pop("samples", None)
+    return mc
+
+
+def side_by_side(block: str, spec, rows) -> str:
+    """figure | schematic typ, worst | layout typ, worst | pass marks."""
+    from tigmo.spec import _fmt
+
+    units = {r.id: r.unit for r in spec.rows}
+    by = {(r.figure, r.view): r for r in rows}
+    out = [f"{block}: schematic vs extracted layout (same conditions)",
+           f"  {'figure':10s} | {'schematic typ':>14s} {'worst':>14s} | {'layout typ':>14s} {'worst':>14s} | pass s/l"]
+    for r in spec.rows:
+        s, l = by.get((r.id, "schematic")), by.get((r.id, "layout"))
+        if s is None or l is None:
+            continue
+        f = lambda v: "-" if v != v else _fmt(v, units[r.id])  # noqa: E731 (v != v: NaN)
+        out.append(f"  {r.id:10s} | {f(s.typ):>14s} {f(s.worst):>14s} | {f(l.typ):>14s} {f(l.worst):>14s} | "
+                   f"{'PASS' if s.passed else 'FAIL'}/{'PASS' if l.passed else 'FAIL'}")
+    return "\n".join(out)
+
+
+def run(block: str, args, sign_off: bool = True) -> dict:
+    """Lay out, extract, simulate both views; returns the record written to check_layout.json."""
+    from tigmo.check import check, format_check
+    from tigmo.layout.schematic import read_schematic
+    from tigmo.layout_flow import generate, schematic_path, signoff_block
+    from tigmo.pdk import from_env
+    from tigmo.spec import load_spec
+    from tigmo.verify.drc import flat_copy
+
+    chk = importlib.import_module(f"tigmo.blocks.{block}.check")
+    fp = importlib.import_module(f"tigmo.blocks.{block}.layout").floorplan
+    pdk = from_env()
+    spec = load_spec(block)
+    plan = chk.Plan.from_args(spec, short=True, corners=getattr(args, "corners", None),
+                              mc=getattr(args, "mc", None))
+    t0 = time.monotonic()
+    built, paths = generate(block, fp)
+    if sign_off:
+        s = signoff_block(block, paths)
+        print(s.summary(), file=sys.stderr, flush=True)
+        if not s.passed:
+            raise TigmoError(f"{block}: the layout does not sign off; no post-layout simulation")
+    else:
+        flat_copy(paths["gds"], block, paths["dir"])
+    sch_path = schematic_path(block)
+    sch_text = sch_path.read_text()  # the very netlist the layout was drawn from
+    sch = read_schematic(sch_path)
+    net, stats = extract_parasitics(paths["dir"] / f"{block}_flat.gds", block, paths["dir"] / "pex", pdk,
+                                    rc_nets_of(sch, ("vdd", "vss")))
+    text, dummies = rename_like(sim_netlist(net.read_text(), block, sch.pins), sch_text)
+    (paths["dir"] / "pex" / f"{block}.pex.sim.spice").write_text(text)
+    stats["dummies"] = dummies
+    print(f"{block}: extracted {stats['capacitors']} capacitors ({stats['total_c_fF']:.0f} fF), "
+          f"{stats['resistors']} wiring resistors on {len(stats['rc_nets'])} nets, {dummies} dummies, "
+          f"in {stats['runtime_s']} s", file=sys.stderr, flush=True)
+    wd = paths["dir"] / "sim"
+    print(f"{block}: benches on the extracted netlist ...", file=sys.stderr, flush=True)
+    meas_l, extra_l = chk.measure(text, pdk, wd / "layout", plan, progress=chk._progress)
+    print(f"{block}: the same benches on the schematic ...", file=sys.stderr, flush=True)
+    meas_s, extra_s = chk.measure(sch_text, pdk, wd / "schematic", plan, progress=chk._progress)
+    meas = [dict(m, view="schematic") for m in meas_s] + [dict(m, view="layout") for m in meas_l]
+    rows = check(spec, meas)
+    print(format_check(spec, rows))
+    print(side_by_side(block, spec, rows))
+    mv = moves(spec, [r for r in rows if r.view == "schematic"], [r for r in rows if r.view == "layout"])
+    if mv:
+        print(f"{block}: figures that moved by more than 2 % / 2 dB / 5 deg (see docs/{block}.md, Layout):")
+        for m in mv:
+            print(f"  {m['figure']} {m['what']}: {m['schematic']:.6g} -> {m['layout']:.6g} "
+                  f"({m['moved']:.2f} {m['unit']})")
+    rec = {"block": block, "plan": {"groups": plan.groups, "mc": plan.mc, "seed": getattr(plan, "seed", None)},
+           "layout": {"bbox_um": built.bbox_um, "area_um2": built.area_um2}, "pex": stats,
+           "rows": [r.__dict__ for r in rows], "moves": mv, "measurements": meas,
+           "mc": {"schematic": _mc(extra_s), "layout": _mc(extra_l)},
+           "elapsed_s": round(time.monotonic() - t0, 1)}
+    write_json(paths["dir"] / "check_layout.json", rec)
+    return rec
+
+
+def main(block: str, args) -> None:
+    """`python -m tigmo check <block> --layout`; a TigmoError if a layout row fails."""
+    from tigmo.check import CheckRow, all_passed
+    from tigmo.spec import load_spec
+
+    rec = run(block, args)
+    rows = [CheckRow(**{**r, "errors": tuple(r["errors"])}) for r in rec["rows"]]
+    if not all_passed(load_spec(block), [r for r in rows if r.view == "layout"]):
+        raise TigmoError(f"{block}: post-layout spec check failed (rows marked FAIL above)")

@@ -50,6 +50,7 @@ BAND_CH_MIN = 2000  # band channels: n-wells of sections above and below stay 1.
 DUMMY_L = 1.0  # um, gate length of an edge dummy (at most the unit's)
 CAP_MARGIN = 1500  # nm of met3-free margin round a stand-alone MIM cap's plate
 CAP_CLEAR = 1500  # capm to any foreign met3 (Magic capm.11: 1.34 um)
+SHIELD_OVER = 500  # the shield under a cap overlaps the cap's outline by this much
 RAIL_W = 1000  # met1 supply rail width
 RAIL_GAP = 1500  # items to the first rail, rail to rail
 SPINE_X0 = -1500  # first spine column, left of the items
@@ -104,6 +105,7 @@ class ResBank:
     name: str
     groups: tuple[ResGroup, ...]  # left to right
     caps: tuple[str, ...] = ()  # MIM caps over the bodies, left to right
+    shield: bool = True  # a met1 plate on the substrate net between the bodies and the caps
 
 
 @dataclass(frozen=True)
@@ -370,6 +372,7 @@ def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, ra
     # pins and their channels (0 = band bottom, nrows = band top, others inner)
     pins: list[tuple[int, str, int, int]] = []  # (channel, net, x, y_rel_to_row_origin) + row
     rowpins = []
+    private = []
     for ri, e, ox in placed:
         cell, mp, letter, inst, gname, dk = e
         ps = pin_info(cell)
@@ -379,8 +382,9 @@ def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, ra
             if pname.startswith("SD") and dk == "":
                 j = int(pname[2:])
                 last = max(int(n[2:]) for n in ps if n.startswith("SD"))
-                if 0 < j < last:
-                    continue  # a private node inside a stack
+                if 0 < j < last:  # a private node inside a stack: named by a plain text only
+                    private.append((ri, mp[pname], ox + px, py))
+                    continue
                 ch = ri if j == last else ri + 1
             elif pname == "B":
                 ch = ri
@@ -412,6 +416,8 @@ def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, ra
     for ri, e, ox in placed:
         cell, mp, letter, inst, gname, dk = e
         blk.place(cell, ox, row_y[ri], inst, {**mp, "B": body}, group=letter)
+    for ri, net, x, py in private:  # extracted netlists then carry the schematic's inner nodes
+        blk.cell.shapes(blk.li("met1.label")).insert(db.Text(net, db.Trans(db.Point(x, row_y[ri] + py))))
     # merged implants per row and lvtn over each row's low-Vt cells
     imp = "nsdm" if kind == "n" else "psdm"
     for ri in range(nrows):
@@ -638,6 +644,7 @@ def _res_bank(ly: db.Layout, sch: Schematic, bank: ResBank, prefix: str, rails: 
     # MIM caps over the bodies
     cx0 = RING_W + RES_RING_GAP + 600
     up_x = [p.x for p in pins if p.where == "top"]
+    shields = []
     for cname in bank.caps:
         cap = sch.caps[cname]
         W, L = nm(cap.w), nm(cap.l)
@@ -646,9 +653,14 @@ def _res_bank(ly: db.Layout, sch: Schematic, bank: ResBank, prefix: str, rails: 
         cc = mim_cap(cap.w, cap.l, pin_x=(xs[0] - cx0, xs[1] - cx0), name=f"{name}_{cname}", layout=ly, tech=tech)
         _check_under_cap(segs, cx0, W, L, tech)
         blk.place(cc, cx0, y0, cname, {"C0": cap.top, "C1": cap.bot})
+        if bank.shield:
+            shields.append((cx0, y0, cx0 + W, y0 + L))
         pins.append(_P(cap.top, xs[0], y0 + L + island_offset(tech), "met3", "top"))
         pins.append(_P(cap.bot, xs[1], cc.ports["C1"][0].box.center().y + y0, "met3", "top"))
         cx0 += W + 2 * 200 + 1200 + 400
+    # a met1 shield on the ring's net between the resistor bodies and each cap's bottom plate
+    for x0s, y0s, x1s, y1s in shields:
+        blk.rect("met1", RING_W - 10, y0s - SHIELD_OVER, x1s + SHIELD_OVER, y1s + SHIELD_OVER)
     cb = content_box(blk)
     inner = db.Box(RING_W, RING_W, cb.right + RES_RING_GAP, cb.top + RES_RING_GAP)
     inner = db.Box(inner.left, inner.bottom, -(-inner.right // g5) * g5, -(-inner.top // g5) * g5)

@@ -6,12 +6,13 @@ schematic, rings, symmetry) into build/bandgap/layout/. What goes where is decid
 size comes from the sized netlist.
 
 Floorplan, bottom to top:
-  band 0  n-MOS: A1's low-Vt input pair (common centroid), A2's pair, the start-up mirror;
-          the start-up MS1 in its own n-well beside them
+  band 0  n-MOS: A1's low-Vt input pair (common centroid), A2's pair, the start-up mirror
+          (MSD : MS3, poured into rows)
   band 1  n-MOS bias mirror (MA1T : MNB : MS2 in common centroid, MA2T beside), the 1:8 PNP
           array with its dummy border, CC2
   band 2  resistor bank: R1 / R3 / R2 in one common-centroid row, RR, RB; CC1 over the bodies
-  band 3  p-MOS (one n-well, vdd): MP1 : MPB mirror, A1's split-stack load, A2's load, MR : MO
+  band 3  p-MOS (one n-well, vdd): MP1 : MPB mirror, A1's split-stack load, A2's load, MR : MO,
+          the start-up MS1 stack (poured into rows)
 """
 from __future__ import annotations
 
@@ -24,6 +25,8 @@ from tigmo.layout.assemble import (Band, CapItem, Floorplan, Group, MosSection, 
 from tigmo.layout.schematic import Schematic
 
 BLOCK = "bandgap"
+WIDTH_N = 90.0  # um of row the start-up mirror's units are poured into
+WIDTH_P = 115.0  # um of row the start-up MS1 stack is poured into
 
 
 def floorplan(sch: Schematic) -> Floorplan:
@@ -39,10 +42,8 @@ def floorplan(sch: Schematic) -> Floorplan:
         Band((MosSection("n_amp", (
             Group("a1_pair", (("A", "MA1P"), ("B", "MA1N")), cols=4),
             Group("a2_pair", (("A", "MA2P"), ("B", "MA2N")), cols=2, matched=False),
-            Group("start", (("A", "MSD"), ("B", "MS3")), cols=4, beside=True),
-        )), MosSection("p_start", (
-            Group("ms1", (("A", "MS1"),), cols=2, matched=False),
-        )))),
+            Group("start", (("A", "MSD"), ("B", "MS3")), cols=0, matched=False, flow=True),
+        ), width=WIDTH_N),)),
         Band((MosSection("n_bias", (
             Group("tails", (("A", "MA1T"), ("B", "MNB"), ("C", "MS2")), cols=5),
             Group("a2_tail", (("A", "MA2T"),), cols=1, matched=False, beside=True),
@@ -57,7 +58,8 @@ def floorplan(sch: Schematic) -> Floorplan:
             Group("a1_load", (("A", "MA1LD"), ("B", "MA1LO")), cols=6),
             Group("a2_load", (("A", "MA2LD"), ("B", "MA2LO")), cols=4),
             Group("out", (("A", "MR"), ("B", "MO")), cols=4, beside=True),
-        )),)),
+            Group("ms1", (("A", "MS1"),), cols=0, matched=False, flow=True),
+        ), width=WIDTH_P),)),
     ))
 
 
