@@ -130,14 +130,15 @@ def test_fault_r3_over_r2_plus_20_percent_fails_drift(sized, pdk, tmp_path):
 
 
 @pytest.mark.sim
-def test_fault_small_input_pair_is_caught_only_by_monte_carlo(sized, pdk, tmp_path):
-    """A1's input pair shrunk to 1/400 of its area at the same W/L: every corner bench still
-    passes (no mismatch there), the Monte Carlo 3-sigma of Vref leaves the +/-3 % limit."""
-    a = sized.a1_in
-    wl = a.w * a.m / (a.l * a.s)
-    small = replace(a, w=round(wl * 1.0, 2), l=1.0, m=1, s=1)
-    assert small.area < a.area / 300
-    text = netlist(replace(sized, a1_in=small))
+def test_fault_small_mirror_load_is_caught_only_by_monte_carlo(sized, pdk, tmp_path):
+    """A1's PMOS mirror load shrunk 5 x in W and in L (1/25 of the gate area, same W/L): the
+    corner benches, which carry no mismatch, still pass; its threshold mismatch, which enters
+    the op-amp offset as (gm_load / gm_in) dVth and Vref as (1 + K) times that (REF:241), takes the
+    Monte Carlo 3-sigma of Vref past the +/-3 % limit."""
+    a = sized.a1_load
+    small = replace(a, w=round(a.w / 5, 2), l=round(a.l / 5, 3))
+    assert small.area == pytest.approx(a.area / 25, rel=0.02)
+    text = netlist(replace(sized, a1_load=small))
     plan = bgcheck.Plan.from_args(SPEC, short=True)
     meas, extra = bgcheck.measure(text, pdk, tmp_path, plan)
     rows = _rows(meas)

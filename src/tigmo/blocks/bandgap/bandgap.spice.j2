@@ -46,9 +46,9 @@ XCC1 {{ pb_out }} vdd {{ mim }} w={{ p.cc1.w }} l={{ p.cc1.l }}
 {{ mos('MPB', 'nbr', 'pb', 'vdd', 'vdd', p.mpb) }}
 {{- res('RB', 'nbr', 'nb', p.rb) }}
 {{ mos('MNB', 'nb', 'nb', 'vss', 'vss', p.mnb) }}
-* --- start-up: MS1 (on while vref is low) feeds diode MSD, mirrored by MS3 into a limited pull on pb;
-*     once the core runs MS2 (a copy of the tail bias) takes all of MS1's current and MS3 is off
-{{ mos('MS1', 's', 'vref', 'vdd', 'vdd', p.ms1) }}
+* --- start-up: MS1 (always on, tens of nA) feeds diode MSD, mirrored x N by MS3 into a pull on pb;
+*     once the bias current exceeds I(MS1)/4, MS2 (4 x MNB) takes all of MS1's current: MS3 off
+{{ mos('MS1', 's', 'vss', 'vdd', 'vdd', p.ms1) }}
 {{ mos('MS2', 's', 'nb', 'vss', 'vss', p.ms2) }}
 {{ mos('MSD', 's', 's', 'vss', 'vss', p.msd) }}
 {{ mos('MS3', pb_out, 's', 'vss', 'vss', p.ms3) }}

@@ -48,7 +48,8 @@ class Budget:
     i_nb: float = 0.1e-6  # bias diode current
     i_tail2: float = 0.1e-6  # A2 tail (A2 only sets iref's accuracy)
     i_out: float = 0.5e-6  # iref = Vref / RR, M = 1
-    i_startup: float = 2e-6  # start-up pull on pb while vref is low (MP1's gate is the big capacitor)
+    i_startup: float = 2e-6  # start-up pull on pb (MP1's gate and CC1 are a large capacitor)
+    i_ms1: float = 60e-9  # start-up reference, always drawn: the core counts as started above I_ms1/4
     sigma_process: float = 2.6e-3  # V, Vref sigma from process variation alone (mc, mismatch off)
     sigma_k: float = 2.0e-3  # V, share of the resistor ratio R3/R2
     sigma_pnp: float = 1.2e-3  # V, share of the pnp mismatch (Is, beta), fixed by the kit
@@ -239,9 +240,7 @@ def size(pdk: Pdk, workdir: Path, budget: Budget = Budget(), log=print) -> tuple
     unit = b.i_nb / mnb.m
     a1_tail = replace(mnb, m=max(1, round(b.i_tail1 / unit)))
     a2_tail = replace(mnb, m=max(1, round(b.i_tail2 / unit)))
-    # MS2 (4 x MNB) only has to hold s low against MS1's leakage: MS1 is a regular-Vt PMOS whose
-    # |VGS| = vdd - vref falls below its threshold as vref rises, which ends the kick by itself.
-    # A strong MS2 would end the kick early and leave a latch (vref ~0.5-0.75 V with A1 starved).
+    # MS2 = 4 x MNB: s stays low once the bias current exceeds a quarter of MS1's reference
     ms2 = replace(mnb, m=4 * mnb.m)
     # A2: regular NMOS pair at vref (1.24 V); area for 1 mV (0.08 % of iref)
     from tigmo.gmid.size import pick_length
@@ -255,15 +254,19 @@ def size(pdk: Pdk, workdir: Path, budget: Budget = Budget(), log=print) -> tuple
     mr = Mos(PFET_LVT, 1.5, b.l_out, max(1, round(b.i_out / jmr)))
     mo = mr
     gm_mr = b.gmid_out * b.i_out
-    # start-up: MS1 a regular PMOS (high Vt: off at |VGS| = vdd - vref), sized from the pfet table
+    # start-up: MS1 is a small always-on reference current (regular PMOS, gate at vss, stacked
+    # long). The core is "started" when the bias current through MNB exceeds I_MS1 / 4 (MS2 then
+    # takes all of it); below that, MSD mirrors I_MS1 x ms3_ratio onto pb. This also catches the
+    # core's second balanced state at a few nA (the pnp's dVEB collapses there and A1 holds it),
+    # which a start-up sensing vref against vdd does not see at every supply and corner.
     tp = tabs[("pfet", "tt")]
-    l_s1 = 10.0
-    idw = float(lookup(tp, "id_w", temp=T_NOM, L=l_s1, wf=0.5, vds=0.9, vgs=VDD_MIN)["id_w"][0])
-    ms1 = Mos(PFET, 0.5, l_s1, max(1, round(b.i_startup / (idw * 0.5))))
-    idw_off = float(lookup(tp, "id_w", temp=T_NOM, L=l_s1, wf=0.5, vds=0.9, vgs=VDD_MAX - 1.2)["id_w"][0])
-    msd, _ = _nfet(tabs, b.i_startup, 4.0, 10.0, vds=0.6)
-    ms3 = msd
-    rep["startup"] = dict(ms1_on=ms1.m * 0.5 * idw, ms1_static_max=ms1.m * 0.5 * idw_off)
+    l_s1 = b.l_max
+    idw = float(lookup(tp, "id_w", temp=T_NOM, L=l_s1, wf=0.5, vds=0.3, vgs=VDD_NOM)["id_w"][0])
+    s1 = max(1, math.ceil(idw * 0.5 / b.i_ms1))  # series units: current ~ 1/s in strong inversion
+    ms1 = Mos(PFET, 0.5, l_s1, 1, s1)
+    msd, _ = _nfet(tabs, b.i_ms1, 4.0, 10.0, vds=0.6)
+    ms3 = replace(msd, m=msd.m * max(1, round(b.i_startup / b.i_ms1)))
+    rep["startup"] = dict(i_ms1_est=idw * 0.5 / s1, kick=b.i_startup)
 
     # 4. compensation. A1 loop (hand): T = gm_in * Rout ... ; crossover fc = gm_in g1 dbeta / (2 pi C_pb)
     re = 0.02585 / b.i_branch
