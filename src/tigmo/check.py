@@ -38,6 +38,8 @@ def cond_text(cond: dict) -> str:
         parts.append(f"{cond['vdd']:g}V")
     if "mc" in cond:
         parts.append(str(cond["mc"]))
+    if cond.get("tag"):  # e.g. which output or which ramp of a bench
+        parts.append(str(cond["tag"]))
     return "/".join(p for p in parts if p)
 
 

@@ -1,0 +1,14 @@
+{#- The cell with its bench loads, shared by every bench: ibn sinks from and ibp sources into
+    ideal 0.9 V sources (mid-rail, inside both outputs' compliance at 1.62 V); their currents
+    are the output currents. rshunt: 1 Tohm from every node to ground, a simulator aid against
+    the singular first Newton steps the xhigh_po model can cause; it loads the highest-impedance
+    node (Q15's drain, about 1 Gohm) by 0.1 %. The .nodeset (the sizing's predicted operating
+    point at 1.8 V) is a starting guess for Newton only: from an all-zero guess ngspice found, at
+    ff, -40 C, 1.98 V, a non-physical solution with Q15's source at -1.75 V (the xhigh_po body
+    equation has no junction to clamp it). -#}
+.option rshunt=1e12
+.include {{ netlist }}
+X1 vdd 0 ibn ibp cgm_bias
+Vn ibn 0 0.9
+Vp ibp 0 0.9
+{{ nodeset }}

@@ -1,0 +1,51 @@
+{#- Improved constant-gm bias cell (../shared/references/000_370b8aab0389cf4f.txt:87-101), rendered
+    from Params by tigmo.blocks.cgm_bias.netlist. Every size comes from `size`; nothing is typed here.
+    Device names and the reference's numbering: docs/cgm_bias.md. -#}
+{%- macro mos(name, dev, d, g, s, b) -%}
+{%- for c in range(dev.m) -%}
+{%- set col = name ~ ("_" ~ (c + 1) if dev.m > 1 else "") -%}
+{%- for k in range(dev.s) -%}
+{%- set top = d if k == 0 else col ~ "_n" ~ k -%}
+{%- set bot = s if k == dev.s - 1 else col ~ "_n" ~ (k + 1) %}
+x{{ col }}{{ "_s" ~ (k + 1) if dev.s > 1 else "" }} {{ top }} {{ g }} {{ bot }} {{ b }} {{ dev.model }} w={{ dev.w }} l={{ dev.l }}
+{%- endfor -%}
+{%- endfor -%}
+{%- endmacro -%}
+* cgm_bias: I0 = {{ "%.4g" % p.i0 }} A at 27 C; RB = {{ "%.6g" % p.rb.ohms }} ohm; Cc = {{ "%.4g" % p.cc.farads }} F
+.subckt cgm_bias vdd vss ibn ibp
+* constant-gm core: Q14 (diode) and Q15 (4 columns, own n-well = s15), RB in Q15's source
+{{- mos("q14", p.q14, "a", "a", "vdd", "vdd") }}
+{{- mos("q15", p.q15, "b", "a", "s15", "s15") }}
+{%- for k in range(p.rb.n) %}
+xrb_{{ k + 1 }} {{ "vdd" if k == 0 else "rb_" ~ k }} {{ "s15" if k == p.rb.n - 1 else "rb_" ~ (k + 1) }} vss {{ models.rb }} w={{ p.rb.w }} l={{ p.rb.l }}
+{%- endfor %}
+* Q12/Q13: nMOS mirror under the pair, gates driven by the amplifier
+{{- mos("q12", p.q12, "a", "vn", "vss", "vss") }}
+{{- mos("q13", p.q13, "b", "vn", "vss", "vss") }}
+* auxiliary amplifier: pMOS pair (+ b, - a), nMOS mirror load, output vn; Miller Cc vn-b
+{{- mos("a_t", p.tail, "tail", "a", "vdd", "vdd") }}
+{{- mos("a_p1", p.pair, "d1", "b", "tail", "tail") }}
+{{- mos("a_p2", p.pair, "vn", "a", "tail", "tail") }}
+{{- mos("a_n1", p.load, "d1", "d1", "vss", "vss") }}
+{{- mos("a_n2", p.load, "vn", "d1", "vss", "vss") }}
+xcc vn b {{ models.cc }} w={{ p.cc.w }} l={{ p.cc.l }}
+* start-up (000:101): Q8 ties s to vn while a-vn > Vt (zero-current state), Q9 pulls s high once running
+{{- mos("q8", p.q8, "s", "a", "vn", "vss") }}
+{{- mos("q9", p.q9, "s", "a", "vdd", "vdd") }}
+{{- mos("qs", p.qs, "vn", "s", "vdd", "vdd") }}
+* cascode biases: Vcn = nMOS diode stack fed from a; Vcp = pMOS diode stack drained by a copy of
+* the Vcn stack (gate vcn), so neither bias branch loads vn
+{{- mos("bps", p.bps, "vcn", "a", "vdd", "vdd") }}
+{{- mos("bnd", p.bnd, "vcn", "vcn", "vss", "vss") }}
+{{- mos("bns", p.bns, "vcp", "vcn", "vss", "vss") }}
+{{- mos("bpd", p.bpd, "vcp", "vcp", "vdd", "vdd") }}
+* pMOS cascoded output (ibp) and the wide-swing nMOS cascoded output (ibn) fed from a copy of Q14
+{{- mos("op", p.op, "po", "a", "vdd", "vdd") }}
+{{- mos("opc", p.opc, "ibp", "vcp", "po", "vdd") }}
+{{- mos("pn", p.op, "pn", "a", "vdd", "vdd") }}
+{{- mos("pnc", p.opc, "nref", "vcp", "pn", "vdd") }}
+{{- mos("nrc", p.nrc, "nref", "vcn", "nr", "vss") }}
+{{- mos("nr", p.nr, "nr", "nref", "vss", "vss") }}
+{{- mos("onc", p.nrc, "ibn", "vcn", "no", "vss") }}
+{{- mos("on", p.nr, "no", "nref", "vss", "vss") }}
+.ends cgm_bias

@@ -1,0 +1,311 @@
+"""Benches and spec check of the constant-gm bias cell: `python -m tigmo sim|check cgm_bias
+[--short] [--corners c,..] [--mc N]`.
+
+Every bench runs a rendered netlist (build/cgm_bias/cgm_bias.spice, written by `size`, or any
+copy given to `measure`, e.g. one with a planted fault) in the kit's corners; one ngspice
+process per (bench, corner), all in parallel. Measurements carry the spec row ids
+(specs/cgm_bias.toml) and follow each row's `measure` text:
+  i_bias     cgm_bias_tb-dc: vdd current + the ibn sink current, every corner/temp/supply point
+  gm_rb      cgm_bias_tb-dc: gm(Q14) * RB as drawn (V/I across it), every point
+  t_startup  cgm_bias_tb-startup: 0 V ramps of 1 us and 1 ms, uic; from vdd = 1.62 V until both
+             output currents stay within 1 % of their values at the end of a 100 us window;
+             a final current differing from the dc bench's by > 1 % (stuck or still moving) fails
+  psrr_1k    cgm_bias_tb-psrr: -20 log10 |(dI/I)/(dVdd/Vdd)| at 1 kHz, ibn and ibp
+  pm         cgm_bias_tb-loop: Tian probe at the amplifier output, 180 + phase at |T| = 1
+  pf_gain    cgm_bias_tb-loop: gm15 / ((1 + gm15 RB) gm14) from the operating point
+Monte Carlo (cgm_bias_tb-mc, process + mismatch, fixed seed, tt 27 C 1.8 V) adds mean -/+ 3 sigma
+of gm_rb, i_bias and pf_gain as rows' conditions; histograms go to build/cgm_bias/.
+Extras (branch currents, saturation margins, Tian cross-check of pf_gain) go to sim.json.
+"""
+from __future__ import annotations
+
+import json
+import math
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from tigmo import TigmoError
+from tigmo.bench import SHORT, histogram_png, mc_stats, tian_control
+from tigmo.blocks.cgm_bias.netlist import instances, probe
+from tigmo.check import all_passed, check, format_check, write_check
+from tigmo.pdk import NFET, PFET, Pdk
+from tigmo.spec import Spec, load_spec
+from tigmo.spice import SimError, render, run_many
+
+HERE = Path(__file__).parent
+BENCHES = {p.name[len("cgm_bias_tb-"):-len(".spice.j2")]: p.read_text()
+           for p in (HERE / "benches").glob("cgm_bias_tb-*.spice.j2")}
+DUT = (HERE / "benches" / "_dut.spice.j2").read_text()
+BUILD = Path(__file__).resolve().parents[4] / "build" / "cgm_bias"
+RAMPS = (1e-6, 1e-3)
+WINDOW = 100e-6  # s simulated after the ramp
+SETTLE = 0.01  # the 1 % of the t_startup row
+STUCK_TOL = 0.01  # end-of-window current vs dc bench
+MC_SEED = 20261216
+MC_SHORT, MC_FULL = 30, 300
+NOMINAL = ("tt", 27.0, 1.8)
+PROBE_F = ("1e3", "1e4", "3e4", "1e5", "3e5", "1e6")  # Hz, loop gain and phase recorded as extras
+# devices whose |VDS| - Vdsat the dc bench reports (top unit of a stack)
+SAT = ("xq12", "xq13", "xq14", "xq15", "xa_t", "xa_p1", "xa_p2", "xop", "xopc", "xpn", "xpnc",
+       "xnr", "xnrc", "xon", "xonc")
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What to run: corner -> [(temp, vdd)] and the Monte Carlo size."""
+
+    groups: dict
+    mc: int
+    seed: int = MC_SEED
+
+    @classmethod
+    def from_args(cls, spec: Spec, short: bool = False, corners: str | None = None, mc: int | None = None):
+        pts = list(SHORT) if short else [(c, t, v) for c in spec.corners for t in spec.temps for v in spec.supplies]
+        if corners:
+            want = [c.strip() for c in corners.split(",") if c.strip()]
+            bad = [c for c in want if c not in spec.corners]
+            if bad:
+                raise TigmoError(f"unknown corner '{bad[0]}' (known: {', '.join(spec.corners)})")
+            pts = [p for p in pts if p[0] in want]
+        groups: dict = {}
+        for c, t, v in pts:
+            groups.setdefault(c, []).append((float(t), float(v)))
+        n = mc if mc is not None else (MC_SHORT if short else MC_FULL)
+        if n < 0:
+            raise TigmoError("--mc must be >= 0")
+        return cls(groups, n)
+
+
+def _stack_top(text: str, prefix: str) -> str | None:
+    names = [n.lower() for n in instances(text, prefix)]
+    exact = [n for n in names if n == prefix or n == prefix + "_s1" or n == prefix + "_1" or n == prefix + "_1_s1"]
+    return exact[0] if exact else None
+
+
+def nodeset(hints: dict | None) -> str:
+    """A `.nodeset` line from the sizing's predicted node voltages (a guess, never a constraint)."""
+    if not hints:
+        return ""
+    return ".nodeset " + " ".join(f"v(x1.{k})={v:.3f}" for k, v in sorted(hints.items()))
+
+
+def hints_from_sizing(outdir: Path = BUILD) -> dict | None:
+    f = outdir / "sizing.json"
+    if not f.is_file():
+        return None
+    return json.loads(f.read_text())["report"].get("hints")
+
+
+def _decks(text: str, pdk: Pdk, wd: Path, plan: Plan, hints: dict | None = None) -> list[tuple[str, Path, str, str, str]]:
+    """(deck, workdir, job name, bench, corner) for every bench and corner."""
+    wd = Path(wd).resolve()  # decks .include the netlists by absolute path
+    wd.mkdir(parents=True, exist_ok=True)
+    files = {}
+    for kind, body in (("plain", text), ("amp", probe(text, "amp")), ("q15", probe(text, "q15"))):
+        f = wd / f"cgm_bias_{kind}.spice"
+        f.write_text(body)
+        files[kind] = f
+    q15 = [n.lower() for n in instances(text, "xq15")]
+    if not q15:
+        raise TigmoError("cgm_bias: the netlist has no Q15 (xq15...) instance")
+    sat = []
+    for pre in SAT:
+        top = _stack_top(text, pre)
+        if top:
+            sat.append((top, PFET if pre in ("xq14", "xq15", "xa_t", "xa_p1", "xa_p2", "xop", "xopc", "xpn", "xpnc") else NFET))
+    lib = pdk.model_lib
+    dut = {k: render(DUT, netlist=f, nodeset=nodeset(hints)) for k, f in files.items()}
+    jobs = []
+    for corner, pts in plan.groups.items():
+        common = dict(lib=lib, corner=corner, q15=q15, pfet=PFET)
+        jobs.append((render(BENCHES["dc"], dut=dut["plain"], points=pts, sat=sat, **common), "dc", corner))
+        lp = [dict(t=t, v=v, tian=tian_control("x1.vna", "x1.vn", "v.x1.vtian", "lp",
+                                               after_reset=f"option temp={t}\nalter vdd dc={v}"))
+              for t, v in pts]
+        jobs.append((render(BENCHES["loop"], dut=dut["amp"], points=lp, probe_f=PROBE_F, **common), "loop", corner))
+        jobs.append((render(BENCHES["psrr"], dut=dut["plain"], points=pts, **common), "psrr", corner))
+        su = []
+        for t, v in pts:
+            for k, tr in enumerate(RAMPS):
+                tstop = tr + WINDOW
+                su.append(dict(t=t, v=v, k=k, tr=f"{tr:g}", tstop=f"{tstop:g}", step=f"{min(tr, 1e-6) / 20:g}",
+                               tmax=f"{min(tr / 50, 0.2e-6) if tr < 1e-4 else 0.5e-6:g}"))
+        jobs.append((render(BENCHES["startup"], dut=dut["plain"], points=su, window=WINDOW, **common), "startup", corner))
+    if NOMINAL[0] in plan.groups or not plan.groups:
+        pf = [dict(t=NOMINAL[1], v=NOMINAL[2], tian=tian_control(
+            "x1.a", "x1.g15", "v.x1.vtian", "pf", after_reset=f"option temp={NOMINAL[1]}\nalter vdd dc={NOMINAL[2]}"))]
+        jobs.append((render(BENCHES["pfloop"], dut=dut["q15"], points=pf, lib=lib, corner=NOMINAL[0]), "pfloop", NOMINAL[0]))
+    if plan.mc > 0:
+        jobs.append((render(BENCHES["mc"], dut=dut["plain"], lib=lib, n=plan.mc, seed=plan.seed, temp=27.0,
+                            vdd=1.8, q15=q15, pfet=PFET), "mc", "mc"))
+    return [(d, wd / b / c, f"cgm_bias_tb-{b}_{c}", b, c) for d, b, c in jobs]
+
+
+def _points(res: dict, key: str) -> dict:
+    flat = res.get(key, [])
+    return {(flat[i], flat[i + 1]): flat[i + 2] for i in range(0, len(flat) - 2, 3)}
+
+
+def _m(fig, val, corner, t, v, err=None, **tag):
+    ok = val is not None and not (isinstance(val, float) and math.isnan(val))
+    return dict(figure=fig, value=float(val) if ok else math.nan, view="schematic",
+                error=err if err or ok else f"{fig}: no value", cond=dict(corner=corner, temp=t, vdd=v, **tag))
+
+
+def measure(text: str, pdk: Pdk, wd: Path, plan: Plan, progress=None,
+            hints: dict | None = None) -> tuple[list[dict], dict]:
+    """Run every bench on the netlist `text`; return (measurements for tigmo.check, extras).
+    hints: predicted node voltages for the Newton starting guess (sizing.json's report)."""
+    t0 = time.monotonic()
+    jobs = _decks(text, pdk, wd, plan, hints)
+    results = run_many([(d, w, n) for d, w, n, _, _ in jobs], pdk, progress=progress)
+    by = {(b, c): r for (_, _, _, b, c), r in zip(jobs, results)}
+    meas: list[dict] = []
+    extra: dict = {"points": {}, "elapsed_s": None}
+    for corner, pts in plan.groups.items():
+        dc, lp, ps, su = (by[(b, corner)] for b in ("dc", "loop", "psrr", "startup"))
+        for t, v in pts:
+            ex = extra["points"].setdefault(f"{corner}/{t:g}/{v:g}", {})
+            # dc
+            if isinstance(dc, SimError):
+                meas += [_m("gm_rb", None, corner, t, v, str(dc)), _m("i_bias", None, corner, t, v, str(dc))]
+                dcv = {}
+            else:
+                dcv = {k: _points(dc, k).get((t, v)) for k in dc if k != "done"}
+                meas += [_m("gm_rb", dcv.get("gm_rb"), corner, t, v), _m("i_bias", dcv.get("i_bias"), corner, t, v)]
+                ex.update({k: x for k, x in dcv.items() if x is not None})
+            # loop
+            if isinstance(lp, SimError):
+                meas += [_m("pm", None, corner, t, v, str(lp)), _m("pf_gain", None, corner, t, v, str(lp))]
+            else:
+                pm, fc = _points(lp, "pm").get((t, v)), _points(lp, "fc").get((t, v))
+                err = "no unity-gain crossover of the amplifier loop" if fc is not None and fc < 0 else None
+                meas += [_m("pm", pm, corner, t, v, err), _m("pf_gain", _points(lp, "pf_gain").get((t, v)), corner, t, v)]
+                ex.update(fc=fc, loop_gain_db=_points(lp, "loop_gain_db").get((t, v)),
+                          **{f"loop_{q}_{f}": _points(lp, f"loop_{q}_{f}").get((t, v)) for f in PROBE_F for q in ("db", "ph")})
+            # psrr, one measurement per output
+            for out in ("ibn", "ibp"):
+                val = None if isinstance(ps, SimError) else _points(ps, f"psrr_{out}").get((t, v))
+                meas.append(_m("psrr_1k", val, corner, t, v, str(ps) if isinstance(ps, SimError) else None, tag=out))
+            # start-up, one measurement per ramp
+            for k, tr in enumerate(RAMPS):
+                tag = f"ramp {tr:g} s"
+                if isinstance(su, SimError):
+                    meas.append(_m("t_startup", None, corner, t, v, str(su), tag=tag))
+                    continue
+                val, err = _startup(su, k, t, v, tr, dcv)
+                ex[f"t_startup_{tr:g}"] = val
+                meas.append(_m("t_startup", val, corner, t, v, err, tag=tag))
+    if ("pfloop", NOMINAL[0]) in by and not isinstance(by[("pfloop", NOMINAL[0])], SimError):
+        extra["pf_tian_nominal"] = _points(by[("pfloop", NOMINAL[0])], "pf_tian").get(NOMINAL[1:])
+    if plan.mc > 0:
+        mc = by[("mc", "mc")]
+        extra["mc"] = {"n": plan.mc, "seed": plan.seed, "cond": "tt process+mismatch, 27 C, 1.8 V"}
+        for fig in ("gm_rb", "i_bias", "pf_gain"):
+            if isinstance(mc, SimError):
+                for side in ("-3sigma", "+3sigma"):
+                    meas.append(dict(figure=fig, value=math.nan, view="schematic", error=str(mc),
+                                     cond=dict(corner="mc", temp=27.0, vdd=1.8, mc=side)))
+                continue
+            vals = mc.get(fig, [])
+            st = mc_stats(vals)
+            err = None if len(vals) == plan.mc else f"Monte Carlo: {len(vals)} of {plan.mc} samples"
+            extra["mc"][fig] = dict(st, samples=vals)
+            for side, key in (("-3sigma", "lo3"), ("+3sigma", "hi3")):
+                meas.append(dict(figure=fig, value=st[key], view="schematic", error=err,
+                                 cond=dict(corner="mc", temp=27.0, vdd=1.8, mc=side)))
+        if not isinstance(mc, SimError):
+            extra["mc"].update(ibn=mc_stats(mc.get("ibn", [])), ibp=mc_stats(mc.get("ibp", [])))
+    extra["elapsed_s"] = round(time.monotonic() - t0, 1)
+    return meas, extra
+
+
+def _startup(res: dict, k: int, t: float, v: float, tr: float, dcv: dict) -> tuple[float | None, str | None]:
+    """t_startup of one ramp from the deck's crossing times, or None and the reason."""
+    tn, tp = _points(res, f"su_tn_{k}").get((t, v)), _points(res, f"su_tp_{k}").get((t, v))
+    fin = {"ibn": _points(res, f"su_in_{k}").get((t, v)), "ibp": _points(res, f"su_ip_{k}").get((t, v))}
+    for out, f in fin.items():
+        ref = dcv.get(out)
+        if f is None or ref is None:
+            return None, f"ramp {tr:g} s: no final {out} (dc reference {ref})"
+        if not ref > 0 or abs(f / ref - 1) > STUCK_TOL:
+            return None, (f"ramp {tr:g} s: {out} = {f * 1e9:.3g} nA at the end of the window, dc bench "
+                          f"{ref * 1e9:.3g} nA: stuck or not settled")
+    if tn is None or tp is None or tn < 0 or tp < 0:
+        return None, f"ramp {tr:g} s: output never within 1 %"
+    t162 = tr * 1.62 / v
+    return max(max(tn, tp) - t162, 0.0), None
+
+
+_T0 = [time.monotonic()]
+
+
+def _progress(name, res) -> None:
+    state = "FAILED: " + str(res) if isinstance(res, SimError) else "ok"
+    print(f"  [{name}] {state} ({time.monotonic() - _T0[0]:.0f} s)", file=sys.stderr, flush=True)
+
+
+def _netlist_text() -> str:
+    f = BUILD / "cgm_bias.spice"
+    if not f.is_file():
+        raise TigmoError(f"cgm_bias: no netlist at {f} (run: python -m tigmo size cgm_bias)")
+    return f.read_text()
+
+
+def pictures(extra: dict, spec: Spec, outdir: Path) -> list[Path]:
+    out = []
+    mc = extra.get("mc") or {}
+    for fig, label in (("gm_rb", "gm14*RB"), ("i_bias", "total current (A)"), ("pf_gain", "pf loop gain")):
+        if fig in mc and mc[fig].get("samples"):
+            r = spec.row(fig)
+            out.append(histogram_png(mc[fig]["samples"], outdir / f"mc_{fig}.png",
+                                     f"cgm_bias {fig}, Monte Carlo ({mc['cond']}, seed {mc['seed']})",
+                                     label, limits=(r.min, r.max)))
+    return out
+
+
+def sim(args, quiet: bool = False):
+    """Run the benches on build/cgm_bias's netlist; write build/cgm_bias/sim.json."""
+    from tigmo.pdk import from_env
+    spec = load_spec("cgm_bias")
+    if getattr(args, "layout", False):
+        raise TigmoError("cgm_bias: no extracted layout to check yet")
+    plan = Plan.from_args(spec, args.short, args.corners, args.mc)
+    text = _netlist_text()
+    print(f"cgm_bias: {sum(len(p) for p in plan.groups.values())} corner points in {len(plan.groups)} corners, "
+          f"{plan.mc} Monte Carlo samples", file=sys.stderr, flush=True)
+    _T0[0] = time.monotonic()
+    meas, extra = measure(text, from_env(), BUILD / "sim", plan, progress=_progress, hints=hints_from_sizing())
+    extra["pictures"] = [str(p) for p in pictures(extra, spec, BUILD)]
+    BUILD.mkdir(parents=True, exist_ok=True)
+    (BUILD / "sim.json").write_text(json.dumps({"measurements": meas, "extra": extra}, indent=1, default=float))
+    if not quiet:
+        print(f"cgm_bias: {len(meas)} measurements in {extra['elapsed_s']} s -> {BUILD / 'sim.json'}")
+    return spec, meas, extra
+
+
+def summary(extra: dict) -> str:
+    L = []
+    mc = extra.get("mc") or {}
+    for fig in ("gm_rb", "i_bias", "pf_gain"):
+        if fig in mc:
+            s = mc[fig]
+            L.append(f"  Monte Carlo {fig} ({mc['cond']}, n={s['n']}, seed {mc['seed']}): mean {s['mean']:.5g}, "
+                     f"sigma {s['sigma']:.4g}, 3-sigma {s['lo3']:.5g} .. {s['hi3']:.5g}")
+    if extra.get("pf_tian_nominal") is not None:
+        L.append(f"  pf_gain cross-check, Tian probe at Q15's gates (tt, 27 C, 1.8 V): {extra['pf_tian_nominal']:.4f}")
+    for p in extra.get("pictures", []):
+        L.append(f"  histogram: {p}")
+    return "\n".join(L)
+
+
+def main(args) -> None:
+    spec, meas, extra = sim(args, quiet=True)
+    rows = check(spec, meas)
+    write_check(BUILD / "check.json", rows, meas)
+    print(format_check(spec, rows))
+    print(summary(extra))
+    if not all_passed(spec, rows):
+        raise TigmoError("cgm_bias: spec check failed (rows marked FAIL above)")

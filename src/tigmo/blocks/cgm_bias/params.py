@@ -1,0 +1,141 @@
+"""Generator parameters of the constant-gm bias cell: frozen, typed, one description per field.
+
+`Targets` are the design decisions `size` starts from (inversion levels, current, margins);
+`Params` is what `size` derives from them and the gm/ID tables and what the netlist template
+consumes. Bench set-up (loads, sweeps, Monte Carlo counts) lives in check.py, never here.
+Device names follow docs/cgm_bias.md, which maps them to the reference's Q8-Q15.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
+
+from tigmo.pdk import NFET, PFET, RES_XHIGH
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+@dataclass(frozen=True)
+class Targets:
+    """Design decisions, each with its reason in docs/cgm_bias.md."""
+
+    gm_rb: float = 1.025  # gm14*RB aimed at, tt 27 C (limit 0.9-1.1, goal 0.95-1.05; hot and MC move it down/up)
+    l_core: float = 20.0  # um, L of Q12-Q15 and of their copies: the longest bin, for matching and rout
+    sigma_gm_rb: float = 0.010  # relative 1-sigma of gm*RB each pair (pMOS Q14/Q15, nMOS Q12/Q13) may cause by mismatch
+    veff_n: float = 0.20  # V, Q12/Q13 (and the nMOS reference) Veff at 27 C: matching vs headroom under Q14's drain
+    tail_ratio: float = 1 / 16  # amplifier tail current / I0
+    bias_ratio: float = 1 / 4  # each cascode-bias branch current / I0
+    gm_id_pair: float = 20.0  # 1/V, amplifier input pair (weak inversion: its VSG sits below Q14's)
+    gm_id_casc: float = 15.0  # 1/V, output cascodes (moderate-weak inversion: small VGS, large headroom)
+    l_pair: float = 1.0  # um, amplifier input pair
+    l_casc: float = 1.0  # um, output cascodes
+    l_load: float = 2.0  # um, amplifier nMOS mirror load
+    vds_margin_n: float = 0.10  # V, VDS of the nMOS output/reference above its Vdsat (Vcn)
+    vds_margin_p: float = 0.20  # V, VSD of the pMOS output sources above their Vdsat (Vcp)
+    fc: float = 100e3  # Hz, Miller estimate gm_pair/(2 pi Cc); measured crossover is about 0.7 of it
+    rb_w: float = 0.5  # um, RB segment width (0.35 would extract as the fixed-width _0p35 device)
+    rb_seg_max: float = 40.0  # um, longest RB segment (layout folds it)
+    unit_wf: float = 0.5  # um, finger width of stacked bias devices
+    unit_l: float = 20.0  # um, length of one stacked unit
+
+
+@dataclass(frozen=True)
+class Mos:
+    """One MOS device: m parallel columns, each a series stack of s units of w x l (um).
+
+    Columns and stack units are separate instances (as the layout draws them), so Monte Carlo
+    draws each unit's mismatch on its own. A gate-tied stack of s units acts as one device of
+    length s*l: how a length beyond the longest bin (20 um) is made for the bias branches."""
+
+    model: str  # kit subcircuit name
+    w: float  # unit (finger) width, um
+    l: float  # unit length, um
+    m: int = 1  # parallel columns
+    s: int = 1  # units in series per column
+
+    @property
+    def area(self) -> float:
+        """Gate area, um^2."""
+        return self.w * self.l * self.m * self.s
+
+    @property
+    def ratio(self) -> float:
+        """Effective W/L."""
+        return self.w * self.m / (self.l * self.s)
+
+
+@dataclass(frozen=True)
+class Res:
+    """An xhigh_po resistor of n equal series segments, w x l um each."""
+
+    w: float
+    l: float
+    n: int
+    ohms: float  # at 27 C, tt, from the model card's head + body equations
+
+
+@dataclass(frozen=True)
+class Cap:
+    """A MIM capacitor (metal3 - capm), w x l um."""
+
+    w: float
+    l: float
+    farads: float  # nominal, from the kit's area coefficient
+
+
+@dataclass(frozen=True)
+class Params:
+    """Everything the netlist template needs. Nets: a (Q14 gate/drain), b (Q15 drain),
+    s15 (Q15 source and n-well), vn (Q12/Q13 gates, amplifier output), vcn/vcp (cascode
+    biases), nref (nMOS output reference), s (start-up node)."""
+
+    i0: float  # A, unit branch current at 27 C, tt
+    q14: Mos  # pMOS, narrow device of the 4:1 pair, diode-connected (the figure device, 000:99)
+    q15: Mos  # pMOS, 4 columns of Q14's size, own n-well tied to its source (000:87)
+    rb: Res  # in Q15's source
+    q12: Mos  # nMOS under Q14 (gate vn)
+    q13: Mos  # nMOS under Q15 (gate vn), equal to Q12
+    tail: Mos  # pMOS stack, gate a: amplifier tail
+    pair: Mos  # pMOS input pair unit (xa_p1: + input b; xa_p2: - input a), n-well tied to tail
+    load: Mos  # nMOS mirror load unit (xa_n1 diode; xa_n2 output to vn)
+    cc: Cap  # Miller capacitor vn-b
+    op: Mos  # pMOS output source (gate a) = Q14's size
+    opc: Mos  # pMOS output cascode (gate vcp)
+    nr: Mos  # nMOS output reference (wide-swing, gate nref) = Q12's size
+    nrc: Mos  # nMOS cascode of the reference and the output (gate vcn)
+    bps: Mos  # pMOS stack, gate a: feeds the Vcn diode
+    bnd: Mos  # nMOS diode stack -> vcn
+    bns: Mos  # nMOS stack, gate vcn (a copy of bnd): draws the Vcp diode current
+    bpd: Mos  # pMOS diode stack -> vcp
+    q8: Mos  # nMOS start-up sense, s to vn, gate a: on only in the zero-current state
+    q9: Mos  # pMOS, gate a: pulls s high once the loop runs
+    qs: Mos  # pMOS injector, gate s: pushes current into vn from the zero-current state
+    models: dict  # role -> kit device name (documentation)
+
+    def to_json(self) -> str:
+        return json.dumps(asdict(self), indent=1)
+
+    @classmethod
+    def from_json(cls, text: str) -> "Params":
+        raw = json.loads(text)
+        kinds = {f.name: f.type for f in fields(cls)}
+        out = {}
+        for k, v in raw.items():
+            t = kinds.get(k)
+            if t == "Mos":
+                out[k] = Mos(**v)
+            elif t == "Res":
+                out[k] = Res(**v)
+            elif t == "Cap":
+                out[k] = Cap(**v)
+            else:
+                out[k] = v
+        return cls(**out)
+
+    @classmethod
+    def read(cls, path: Path) -> "Params":
+        return cls.from_json(Path(path).read_text())
+
+
+MODELS = {"nmos": NFET, "pmos": PFET, "rb": RES_XHIGH, "cc": MIM}
