@@ -49,7 +49,18 @@ bench-gmid: setup
 # symmetry). `make drc` signs off the standard set into build/layout; NAMES="pnp_1x8" picks some.
 .PHONY: layout-test drc
 layout-test: setup tools
-	$(PY) -m pytest -q tests/test_layout_primitives.py tests/test_layout_arrays.py tests/test_verify_faults.py tests/test_verify_checks.py
+	$(PY) -m pytest -q tests/test_layout_primitives.py tests/test_layout_arrays.py tests/test_verify_faults.py tests/test_verify_checks.py \
+	  tests/test_layout_units.py tests/test_layout_blocks.py tests/test_postlayout.py
+
+# Whole blocks from their sizing (build/<block>/<block>.spice): `make layout` draws and signs off
+# each into build/<block>/layout/; `make postlayout` also extracts it and runs the block's benches
+# on the schematic and the extracted netlist side by side. BLOCK=bandgap limits either to one.
+.PHONY: layout postlayout
+layout: setup tools
+	$(PY) -m tigmo layout $(BLOCK)
+
+postlayout: setup tools
+	$(PY) -m tigmo check $(BLOCK) --layout
 
 drc: setup tools
 	$(PY) -m tigmo.verify $(NAMES)

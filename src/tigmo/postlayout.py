@@ -2,7 +2,8 @@
 
 Magic extracts the flat layout with every coupling and ground capacitance (``ext2spice
 cthresh 0``) and, on the nets named in ``rc_nets`` (those of the resistors and the PNP
-emitters, where series resistance matters), the wiring resistance too (``extresist``). The
+emitters, where series resistance matters), the wiring resistance too (``extresist``, one
+``extresist include`` per net: a list on one line only takes its first name). The
 result is turned into a drop-in replacement of the schematic subcircuit: the same name, the
 same pin order and the schematic's instance names (:func:`rename_like`), so a block's benches,
 probe edits and operating-point reads run on it unchanged.
@@ -38,7 +39,7 @@ extract all
 ext2sim labels on
 ext2sim
 extresist tolerance 10
-extresist include {nets}
+{nets}
 extresist all
 ext2spice lvs
 ext2spice cthresh 0
@@ -74,7 +75,7 @@ def extract_parasitics(flat_gds: Path, top: str, workdir: Path, pdk: Pdk,
     script = workdir / f"{top}.pex_{mode}.tcl"
     tcl = _PEX_TCL if rc_nets else _PEX_C_TCL
     script.write_text(tcl.format(gds=Path(flat_gds).resolve(), top=top, out=out.name,
-                                 nets=" ".join(rc_nets or [])))
+                                 nets="\n".join(f"extresist include {n}" for n in rc_nets or [])))
     t0 = time.monotonic()
     rc, text, _ = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(pdk.magicrc), script.name],
                            workdir, workdir / f"{top}.pex_{mode}.log")

@@ -1,25 +1,26 @@
-* cgm_bias: I0 = 1.883e-07 A at 27 C; RB = 1.30175e+06 ohm; Cc = 1.82e-13 F
+* cgm_bias: I0 = 1.45e-07 A at 27 C; RB = 1.28432e+06 ohm; Cc = 1.457e-13 F
 .subckt cgm_bias vdd vss ibn ibp
 * constant-gm core: Q14 (diode) and Q15 (4 columns, own n-well = s15), RB in Q15's source
-xq14 a a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xq15_1 b a s15 s15 sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xq15_2 b a s15 s15 sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xq15_3 b a s15 s15 sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xq15_4 b a s15 s15 sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xrb_1 vdd rb_1 vss sky130_fd_pr__res_xhigh_po w=0.5 l=35.1
-xrb_2 rb_1 rb_2 vss sky130_fd_pr__res_xhigh_po w=0.5 l=35.1
-xrb_3 rb_2 rb_3 vss sky130_fd_pr__res_xhigh_po w=0.5 l=35.1
-xrb_4 rb_3 rb_4 vss sky130_fd_pr__res_xhigh_po w=0.5 l=35.1
-xrb_5 rb_4 rb_5 vss sky130_fd_pr__res_xhigh_po w=0.5 l=35.1
-xrb_6 rb_5 rb_6 vss sky130_fd_pr__res_xhigh_po w=0.5 l=35.1
-xrb_7 rb_6 rb_7 vss sky130_fd_pr__res_xhigh_po w=0.5 l=35.1
-xrb_8 rb_7 s15 vss sky130_fd_pr__res_xhigh_po w=0.5 l=35.1
+xq14 a a vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20.0
+xq15_1 b a s15 s15 sky130_fd_pr__pfet_01v8 w=0.7 l=20.0
+xq15_2 b a s15 s15 sky130_fd_pr__pfet_01v8 w=0.7 l=20.0
+xq15_3 b a s15 s15 sky130_fd_pr__pfet_01v8 w=0.7 l=20.0
+xq15_4 b a s15 s15 sky130_fd_pr__pfet_01v8 w=0.7 l=20.0
+xrb_1 vdd rb_1 vss sky130_fd_pr__res_xhigh_po w=0.5 l=39.575
+xrb_2 rb_1 rb_2 vss sky130_fd_pr__res_xhigh_po w=0.5 l=39.575
+xrb_3 rb_2 rb_3 vss sky130_fd_pr__res_xhigh_po w=0.5 l=39.575
+xrb_4 rb_3 rb_4 vss sky130_fd_pr__res_xhigh_po w=0.5 l=39.575
+xrb_5 rb_4 rb_5 vss sky130_fd_pr__res_xhigh_po w=0.5 l=39.575
+xrb_6 rb_5 rb_6 vss sky130_fd_pr__res_xhigh_po w=0.5 l=39.575
+xrb_7 rb_6 s15 vss sky130_fd_pr__res_xhigh_po w=0.5 l=39.575
 * Q12/Q13: nMOS mirror under the pair, gates driven by the amplifier
 xq12_s1 a vn q12_n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20.0
 xq12_s2 q12_n1 vn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20.0
 xq13_s1 b vn q13_n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20.0
 xq13_s2 q13_n1 vn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20.0
-* auxiliary amplifier: pMOS pair (+ b, - a), nMOS mirror load, output vn; Miller Cc vn-b
+* auxiliary amplifier: pMOS pair (+ b, - a), nMOS mirror load, output vn; Miller Cc vn-b and its
+* twin vn-a: both drains follow vdd, so vdd ripple pushes equal currents into Q14 and Q15 (the
+* loop keeps their ratio) instead of unbalancing the pair through one Cc
 xa_t_s1 tail a a_t_n1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xa_t_s2 a_t_n1 a a_t_n2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xa_t_s3 a_t_n2 a a_t_n3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
@@ -32,17 +33,15 @@ xa_t_s9 a_t_n8 a a_t_n9 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xa_t_s10 a_t_n9 a a_t_n10 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xa_t_s11 a_t_n10 a a_t_n11 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xa_t_s12 a_t_n11 a a_t_n12 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xa_t_s13 a_t_n12 a a_t_n13 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xa_t_s14 a_t_n13 a a_t_n14 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xa_t_s15 a_t_n14 a a_t_n15 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xa_t_s16 a_t_n15 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xa_p1_1 d1 b tail tail sky130_fd_pr__pfet_01v8 w=1.5 l=1.0
-xa_p1_2 d1 b tail tail sky130_fd_pr__pfet_01v8 w=1.5 l=1.0
-xa_p2_1 vn a tail tail sky130_fd_pr__pfet_01v8 w=1.5 l=1.0
-xa_p2_2 vn a tail tail sky130_fd_pr__pfet_01v8 w=1.5 l=1.0
+xa_t_s13 a_t_n12 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
+xa_p1_1 d1 b tail tail sky130_fd_pr__pfet_01v8 w=1.0 l=1.0
+xa_p1_2 d1 b tail tail sky130_fd_pr__pfet_01v8 w=1.0 l=1.0
+xa_p2_1 vn a tail tail sky130_fd_pr__pfet_01v8 w=1.0 l=1.0
+xa_p2_2 vn a tail tail sky130_fd_pr__pfet_01v8 w=1.0 l=1.0
 xa_n1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.0
 xa_n2 vn d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.0
-xcc vn b sky130_fd_pr__cap_mim_m3_1 w=9.39 l=9.39
+xcc vn b sky130_fd_pr__cap_mim_m3_1 w=8.385 l=8.385
+xcca vn a sky130_fd_pr__cap_mim_m3_1 w=8.385 l=8.385
 * start-up (000:101): Q8 ties s to vn while a-vn > Vt (zero-current state), Q9 pulls s high once running
 xq8 s a vn vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0
 xq9 s a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
@@ -51,8 +50,7 @@ xqs vn s vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.0
 * the Vcn stack (gate vcn), so neither bias branch loads vn
 xbps_s1 vcn a bps_n1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xbps_s2 bps_n1 a bps_n2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xbps_s3 bps_n2 a bps_n3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xbps_s4 bps_n3 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
+xbps_s3 bps_n2 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xbnd_s1 vcn vcn bnd_n1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20.0
 xbnd_s2 bnd_n1 vcn bnd_n2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20.0
 xbnd_s3 bnd_n2 vcn bnd_n3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20.0
@@ -76,14 +74,13 @@ xbpd_s2 bpd_n1 vcp bpd_n2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xbpd_s3 bpd_n2 vcp bpd_n3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xbpd_s4 bpd_n3 vcp bpd_n4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xbpd_s5 bpd_n4 vcp bpd_n5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xbpd_s6 bpd_n5 vcp bpd_n6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xbpd_s7 bpd_n6 vcp bpd_n7 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xbpd_s8 bpd_n7 vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-* pMOS cascoded output (ibp) and the wide-swing nMOS cascoded output (ibn) fed from a copy of Q14
-xop po a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xopc ibp vcp po vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1.0
-xpn pn a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xpnc nref vcp pn vdd sky130_fd_pr__pfet_01v8 w=0.7 l=1.0
+xbpd_s6 bpd_n5 vcp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
+* pMOS cascoded output (ibp) and the wide-swing nMOS cascoded output (ibn) fed from a copy of Q14;
+* the pMOS cascodes sit in their own n-wells tied to their sources (no body effect on Vcp's target)
+xop po a vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20.0
+xopc ibp vcp po po sky130_fd_pr__pfet_01v8 w=0.5 l=1.0
+xpn pn a vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20.0
+xpnc nref vcp pn pn sky130_fd_pr__pfet_01v8 w=0.5 l=1.0
 xnrc nref vcn nr vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0
 xnr_s1 nr nref nr_n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=20.0
 xnr_s2 nr_n1 nref vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20.0

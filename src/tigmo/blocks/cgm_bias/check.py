@@ -302,6 +302,9 @@ def summary(extra: dict) -> str:
 
 
 def main(args) -> None:
+    if getattr(args, "layout", False):  # schematic and extracted layout side by side
+        from tigmo.postlayout import main as layout_main
+        return layout_main("cgm_bias", args)
     spec, meas, extra = sim(args, quiet=True)
     rows = check(spec, meas)
     write_check(BUILD / "check.json", rows, meas)

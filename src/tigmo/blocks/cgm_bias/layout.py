@@ -10,11 +10,12 @@ Floorplan, bottom to top:
   band 0  n-MOS (substrate, vss): Q12 : Q13 and the nMOS output mirror NR : ON in common
           centroid (their two-gate stacks split into single gates), the cascode-bias stacks,
           the amplifier's load, the start-up and cascode switches; the RB bank beside it
-          (dummies at both ends) with Cc over the resistor bodies
-  band 1  p-MOS in their own n-wells: Q15 (well = its source s15) and the amplifier's input
+          (dummies at both ends) with the Miller caps over the resistor bodies
+  band 1  p-MOS in n-wells of their own: Q15 (well = its source s15), the amplifier's input
           pair (well = tail, common centroid)
-  band 2  p-MOS (n-well on vdd): Q14 with the mirror copies OP / PN and Q9, the tail and
-          cascode-bias stacks, the output cascodes and QS
+  band 2  p-MOS (n-well on vdd): Q14 with the mirror copies OP / PN, Q9, QS, the tail and
+          cascode-bias stacks, all poured into rows; beside them the output cascodes, each in
+          an n-well on its own source
 """
 from __future__ import annotations
 
@@ -24,16 +25,24 @@ from tigmo.layout.assemble import Band, Floorplan, Group, MosSection, ResBank, R
 from tigmo.layout.schematic import Schematic
 
 BLOCK = "cgm_bias"
+LETTERS = "ABCEFGHIJKLMNOPQRSTUVWXYZ"  # group letters ('D' marks dummies)
 WIDTH = 105.0  # um of MOS row the long stacks are poured into
 
 
 def floorplan(sch: Schematic) -> Floorplan:
-    """The bias cell's floorplan; RB's pitch spreads its segments under Cc."""
-    cc = sch.caps["cc"]
+    """The bias cell's floorplan; RB's pitch spreads its segments under the Miller caps."""
+    caps = tuple(sorted(sch.caps))
     rb = sch.chains["rb"]
-    # segments under the cap at least 1.6 um apart: the cap's pins rise between their heads
-    pitch = max(1.6, math.ceil((cc.w + 0.4 + 3.0) / (rb.n + 2) * 100) / 100)
-    width = WIDTH
+    span = sum(sch.caps[c].w + 0.4 + 1.6 for c in caps) + 3.0
+    # segments under the caps at least 1.6 um apart: the caps' pins rise between their heads
+    pitch = max(1.6, math.ceil(span / (rb.n + 2) * 100) / 100)
+    # p-MOS whose n-well is not vdd (body on their source) stand in wells of their own; the
+    # amplifier's pair (well = tail) is a matched section of its own
+    own = []
+    for well in sorted({st.body for st in sch.stacks.values() if st.kind == "p"} - {"vdd", "tail"}):
+        names = sorted(n for n, st in sch.stacks.items() if st.kind == "p" and st.body == well)
+        own.append(MosSection(f"p_{well}", (Group(well, tuple(zip(LETTERS, names)), cols=4, matched=False),)))
+    vdd_p = tuple(zip(LETTERS, sorted(n for n, st in sch.stacks.items() if st.kind == "p" and st.body == "vdd")))
     return Floorplan(BLOCK, (
         Band((MosSection("n", (
             Group("mirror", (("A", "q12"), ("B", "q13")), cols=4, split=True),
@@ -41,19 +50,14 @@ def floorplan(sch: Schematic) -> Floorplan:
             Group("bias_n", (("A", "bnd"), ("B", "bns"), ("C", "a_n1"), ("E", "a_n2")), cols=0,
                   matched=False, flow=True),
             Group("switch_n", (("A", "q8"), ("B", "nrc"), ("C", "onc")), cols=3, matched=False),
-        ), width=width), ResBank("rbank", (ResGroup("rb", (("A", "rb"),), matched=False, pitch=pitch),),
-                                 caps=("cc",)))),
-        Band((MosSection("p_q15", (
-            Group("q15", (("A", "q15"),), cols=4, matched=False),
-        )), MosSection("p_pair", (
+        ), width=WIDTH), ResBank("rbank", (ResGroup("rb", (("A", "rb"),), matched=False, pitch=pitch),),
+                                 caps=caps))),
+        Band(tuple(s for s in own if s.name == "p_s15") + (MosSection("p_pair", (
             Group("pair", (("A", "a_p1"), ("B", "a_p2")), cols=4),
-        )))),
+        )),)),
         Band((MosSection("p", (
-            Group("bias_p", (("A", "q14"), ("B", "op"), ("C", "pn"), ("E", "q9"), ("F", "a_t"),
-                             ("G", "bps"), ("H", "bpd")), cols=0, matched=False, flow=True),
-            Group("casc_p", (("A", "opc"), ("B", "pnc")), cols=2, matched=False),
-            Group("qs", (("A", "qs"),), cols=1, matched=False, beside=True),
-        ), width=width),)),
+            Group("bias_p", vdd_p, cols=0, matched=False, flow=True),
+        ), width=WIDTH),) + tuple(s for s in own if s.name != "p_s15")),
     ))
 
 
