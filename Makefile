@@ -31,7 +31,8 @@ spec: setup
 
 # pytest exit code 5 ("no tests collected") is a failure, like any other non-zero code.
 test: setup tools
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q --junitxml=build/test-report.xml
+	$(PY) -m tigmo.faults build/test-report.xml
 
 clean:
 	rm -rf build

@@ -55,6 +55,7 @@ VERBS = {
     "sim": (_block_entry("check", "sim"), "run a block's benches and write results/JSON"),
     "check": (_block_entry("check", "main"), "run the benches and print the spec check"),
     "layout": (_block_entry("layout", "main"), "generate a block's layout from its sizing"),
+    "faults": (lambda a: __import__("tigmo.faults").faults.main(a), "plant every fault on copies and show which check caught it"),
     "views": (lambda a: _views("cli_views", a), "symbol, LEF and Verilog-A model of a block (--release copies them to docs/views)"),
     "datasheet": (lambda a: _views("cli_datasheet", a), "generate docs/datasheet_<block>.md from the results"),
 }

@@ -1,0 +1,113 @@
+"""The planted-fault campaign: every fault, the check that must catch it, and whether it did.
+
+Each fault is planted by its test on a copy (of the rendered netlist or of the generated GDS),
+never on the sources, and the test asserts that the intended check fails for the intended
+reason (and, where cheap, that the same check passes without the fault). A fault counts as
+caught when its test passes. `python -m tigmo faults` runs them all through pytest and prints
+fault | check that must catch it | caught?; it fails unless every fault is caught.
+"""
+from __future__ import annotations
+
+import subprocess
+import sys
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from tigmo import TigmoError
+
+ROOT = Path(__file__).resolve().parents[2]
+
+# (fault, check that must catch it, pytest node id)
+CAMPAIGN = (
+    ("cgm_bias: Q15 ratio cut from 4 to 2", "spec check gm_rb (and hand: -41 %)",
+     "tests/test_cgm_bias.py::test_fault_q15_ratio_two_fails_gm_rb"),
+    ("cgm_bias: start-up device opened", "spec check t_startup",
+     "tests/test_cgm_bias.py::test_fault_startup_opened_fails_startup"),
+    ("bandgap: R3/R2 +20 %", "spec check drift",
+     "tests/test_bandgap.py::test_fault_r3_over_r2_plus_20_percent_fails_drift"),
+    ("bandgap: op-amp mirror load at 1/25 area", "Monte Carlo vref (corners pass)",
+     "tests/test_bandgap.py::test_fault_small_mirror_load_is_caught_only_by_monte_carlo"),
+    ("bandgap layout: net shorted", "LVS", "tests/test_layout_blocks.py::test_short_fails_lvs[bandgap]"),
+    ("bandgap layout: net opened", "LVS", "tests/test_layout_blocks.py::test_open_fails_lvs[bandgap]"),
+    ("bandgap layout: unit mis-sized", "LVS property error",
+     "tests/test_layout_blocks.py::test_missized_unit_gives_property_error[bandgap]"),
+    ("bandgap layout: poly spacing cut", "KLayout DRC",
+     "tests/test_layout_blocks.py::test_spacing_cut_fails_drc[bandgap]"),
+    ("bandgap layout: PNP unit off-centroid", "symmetry check",
+     "tests/test_layout_blocks.py::test_unit_off_centroid_fails_symmetry[bandgap]"),
+    ("bandgap layout: guard ring deleted", "ring check",
+     "tests/test_layout_blocks.py::test_deleted_ring_fails_ring_check[bandgap]"),
+    ("cgm_bias layout: net shorted", "LVS", "tests/test_layout_blocks.py::test_short_fails_lvs[cgm_bias]"),
+    ("cgm_bias layout: net opened", "LVS", "tests/test_layout_blocks.py::test_open_fails_lvs[cgm_bias]"),
+    ("cgm_bias layout: unit mis-sized", "LVS property error",
+     "tests/test_layout_blocks.py::test_missized_unit_gives_property_error[cgm_bias]"),
+    ("cgm_bias layout: poly spacing cut", "KLayout DRC",
+     "tests/test_layout_blocks.py::test_spacing_cut_fails_drc[cgm_bias]"),
+    ("cgm_bias layout: mirror unit off-centroid", "symmetry check",
+     "tests/test_layout_blocks.py::test_unit_off_centroid_fails_symmetry[cgm_bias]"),
+    ("cgm_bias layout: guard ring deleted", "ring check",
+     "tests/test_layout_blocks.py::test_deleted_ring_fails_ring_check[cgm_bias]"),
+    ("primitive: PNP unit moved 100 nm", "symmetry check",
+     "tests/test_verify_faults.py::test_pnp_unit_off_centroid_fails_symmetry"),
+    ("primitive: metal short in a mirror", "LVS", "tests/test_verify_faults.py::test_metal_short_in_mirror_fails_lvs"),
+    ("primitive: poly spacing below rule", "KLayout DRC", "tests/test_verify_faults.py::test_poly_spacing_fails_klayout_drc"),
+    ("primitive: guard ring deleted", "ring check", "tests/test_verify_faults.py::test_deleted_guard_ring_fails_ring_check"),
+)
+
+
+def outcomes(junit: Path) -> dict[str, str]:
+    """pytest node id -> 'passed' | 'failed' | 'skipped' from a junit XML report."""
+    out = {}
+    for case in ET.parse(junit).getroot().iter("testcase"):
+        path = case.get("classname", "").replace(".", "/")
+        nodeid = f"{path}.py::{case.get('name')}"
+        kids = {c.tag for c in case}
+        out[nodeid] = "failed" if kids & {"failure", "error"} else "skipped" if "skipped" in kids else "passed"
+    return out
+
+
+def run(workdir: Path) -> list[tuple[str, str, str, str]]:
+    workdir.mkdir(parents=True, exist_ok=True)
+    junit = workdir / "faults.xml"
+    missing = [n for _, _, n in CAMPAIGN if not (ROOT / n.split("::")[0]).is_file()]
+    if missing:
+        raise TigmoError(f"fault test file missing: {missing[0]}")
+    subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", f"--junitxml={junit}",
+                    *[n for _, _, n in CAMPAIGN]], cwd=ROOT)
+    if not junit.is_file():
+        raise TigmoError("pytest wrote no report for the fault campaign")
+    got = outcomes(junit)
+    return [(f, c, n, got.get(n, "not run")) for f, c, n in CAMPAIGN]
+
+
+def format_table(rows) -> str:
+    w = max(len(f) for f, *_ in rows)
+    lines = [f"{'fault':{w}s} | {'check that must catch it':36s} | caught?"]
+    for f, c, _, status in rows:
+        lines.append(f"{f:{w}s} | {c:36s} | {'yes' if status == 'passed' else 'NO (' + status + ')'}")
+    n = sum(s == "passed" for *_, s in rows)
+    lines.append(f"faults caught: {n}/{len(rows)}")
+    return "\n".join(lines)
+
+
+def from_report(junit: Path) -> list[tuple[str, str, str, str]]:
+    """The campaign's rows from a pytest run that already ran the fault tests (make test)."""
+    if not junit.is_file():
+        raise TigmoError(f"no pytest report at {junit}")
+    got = outcomes(junit)
+    return [(f, c, n, got.get(n, "not run")) for f, c, n in CAMPAIGN]
+
+
+def main(args, junit: Path | None = None) -> None:
+    rows = from_report(junit) if junit else run(ROOT / "build" / "faults")
+    print(format_table(rows))
+    if not all(s == "passed" for *_, s in rows):
+        raise TigmoError("not every planted fault was caught by its check")
+
+
+if __name__ == "__main__":  # python -m tigmo.faults REPORT.xml: the table from make test's own run
+    try:
+        main(None, Path(sys.argv[1]))
+    except TigmoError as exc:
+        print(f"tigmo faults: error: {exc}", file=sys.stderr)
+        raise SystemExit(1)
