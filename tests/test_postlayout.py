@@ -31,7 +31,7 @@ R0 out out.t2 12.5
 
 def test_sim_netlist_reorders_pins():
     text = sim_netlist(EXT, "blk", ["vdd", "vss", "out"])
-    assert ".subckt blk vdd vss out" in text
+    assert ".subckt blk vdd vss out" in text and ".ends blk" in text
     with pytest.raises(TigmoError):
         sim_netlist(EXT, "blk", ["vdd", "vss", "nope"])
 

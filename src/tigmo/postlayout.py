@@ -111,6 +111,8 @@ def sim_netlist(text: str, top: str, pins: list[str]) -> str:
                 raise TigmoError(f"extracted {top} has pins {got}, the schematic {pins}")
             line = " ".join([".subckt", top] + list(pins))
             found = True
+        elif words == [".ends"]:
+            line = f".ends {top}"
         out.append(line)
     if not found:
         raise TigmoError(f"no .subckt {top} in the extracted netlist")
@@ -122,13 +124,15 @@ _MIM = re.compile(r"sky130_fd_pr__cap_mim")
 
 
 def rc_nets_of(sch, rails: tuple[str, ...]) -> list[str]:
-    """Nets where wiring resistance matters: every resistor and PNP emitter terminal, not the rails."""
+    """Nets where wiring resistance matters: every resistor and PNP emitter terminal, but not
+    the rails and not a MOS body (its n-well would be meshed as a resistor network)."""
     nets = set()
     for ch in sch.chains.values():
         nets.update(ch.nets)
     for q in sch.pnps:
         nets.add(q.e)
-    return sorted(n for n in nets if n not in rails)
+    bodies = {st.body for st in sch.stacks.values()}
+    return sorted(n for n in nets if n not in rails and n not in bodies)
 
 
 def moves(spec, rows_s, rows_l) -> list[dict]:
