@@ -22,30 +22,36 @@ xrb_{{ k + 1 }} {{ "vdd" if k == 0 else "rb_" ~ k }} {{ "s15" if k == p.rb.n - 1
 * Q12/Q13: nMOS mirror under the pair, gates driven by the amplifier
 {{- mos("q12", p.q12, "a", "vn", "vss", "vss") }}
 {{- mos("q13", p.q13, "b", "vn", "vss", "vss") }}
-* auxiliary amplifier: pMOS pair (+ b, - a), nMOS mirror load, output vn; Miller Cc vn-b
+* auxiliary amplifier: pMOS pair (+ b, - a), nMOS mirror load, output vn; Miller Cc vn-b and its
+* twin vn-a: both drains follow vdd, so vdd ripple pushes equal currents into Q14 and Q15 (the
+* loop keeps their ratio) instead of unbalancing the pair through one Cc
 {{- mos("a_t", p.tail, "tail", "a", "vdd", "vdd") }}
 {{- mos("a_p1", p.pair, "d1", "b", "tail", "tail") }}
 {{- mos("a_p2", p.pair, "vn", "a", "tail", "tail") }}
 {{- mos("a_n1", p.load, "d1", "d1", "vss", "vss") }}
 {{- mos("a_n2", p.load, "vn", "d1", "vss", "vss") }}
 xcc vn b {{ models.cc }} w={{ p.cc.w }} l={{ p.cc.l }}
-* start-up (000:101): Q8 ties s to vn while a-vn > Vt (zero-current state), Q9 pulls s high once running
-{{- mos("q8", p.q8, "s", "a", "vn", "vss") }}
+xcca vn a {{ models.cc }} w={{ p.cc.w }} l={{ p.cc.l }}
+* start-up (000:101): Q8 and Q8A pull s low, turning the injector QS (gate s) on, in either wrong
+* state: Q8 (gate b, s to vn) while b - vn > Vt, i.e. Q15's drain has risen towards vdd because the
+* loop current is too small for the amplifier (zero state, starved few-nA state); Q8A (gate a, s to
+* b) while a - b > Vt, i.e. Q14's gate is high and Q15's drain low (Q14 and Q15 off, Q13 on: the
+* state a slow ramp leaves). Running, a = b to millivolts and b - vn < 0, so both are off; Q9
+* (gate a) then holds s at vdd and QS is off: no static start-up current
+{{- mos("q8", p.q8, "s", "b", "vn", "vss") }}
+{{- mos("q8a", p.q8, "s", "a", "b", "vss") }}
 {{- mos("q9", p.q9, "s", "a", "vdd", "vdd") }}
 {{- mos("qs", p.qs, "vn", "s", "vdd", "vdd") }}
-* cascode biases: Vcn = nMOS diode stack fed from a; Vcp = pMOS diode stack drained by a copy of
-* the Vcn stack (gate vcn), so neither bias branch loads vn
-{{- mos("bps", p.bps, "vcn", "a", "vdd", "vdd") }}
-{{- mos("bnd", p.bnd, "vcn", "vcn", "vss", "vss") }}
-{{- mos("bns", p.bns, "vcp", "vcn", "vss", "vss") }}
-{{- mos("bpd", p.bpd, "vcp", "vcp", "vdd", "vdd") }}
-* pMOS cascoded output (ibp) and the wide-swing nMOS cascoded output (ibn) fed from a copy of Q14
+* pMOS cascoded output (ibp) and the nMOS cascoded output (ibn) fed from a copy of Q14. Both are
+* self-biased wide-swing cascodes: the pMOS cascodes' gates on a (their VSG is below Q14's, which
+* leaves the copies their VSD), the nMOS cascodes' gates on nref; the pMOS cascodes sit in n-wells
+* of their own on their sources
 {{- mos("op", p.op, "po", "a", "vdd", "vdd") }}
-{{- mos("opc", p.opc, "ibp", "vcp", "po", "vdd") }}
+{{- mos("opc", p.opc, "ibp", "a", "po", "po") }}
 {{- mos("pn", p.op, "pn", "a", "vdd", "vdd") }}
-{{- mos("pnc", p.opc, "nref", "vcp", "pn", "vdd") }}
-{{- mos("nrc", p.nrc, "nref", "vcn", "nr", "vss") }}
+{{- mos("pnc", p.opc, "nref", "a", "pn", "pn") }}
+{{- mos("nrc", p.nrc, "nref", "nref", "nr", "vss") }}
 {{- mos("nr", p.nr, "nr", "nref", "vss", "vss") }}
-{{- mos("onc", p.nrc, "ibn", "vcn", "no", "vss") }}
+{{- mos("onc", p.nrc, "ibn", "nref", "no", "vss") }}
 {{- mos("on", p.nr, "no", "nref", "vss", "vss") }}
 .ends cgm_bias

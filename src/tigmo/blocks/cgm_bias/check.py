@@ -46,6 +46,7 @@ STUCK_TOL = 0.01  # end-of-window current vs dc bench
 MC_SEED = 20261216
 MC_SHORT, MC_FULL = 30, 300
 NOMINAL = ("tt", 27.0, 1.8)
+NODES = ("a", "b", "s15", "vn", "tail", "d1", "nref", "po", "pn", "nr", "no", "s")  # node voltages kept as extras
 PROBE_F = ("1e3", "1e4", "3e4", "1e5", "3e5", "1e6")  # Hz, loop gain and phase recorded as extras
 # devices whose |VDS| - Vdsat the dc bench reports (top unit of a stack)
 SAT = ("xq12", "xq13", "xq14", "xq15", "xa_t", "xa_p1", "xa_p2", "xop", "xopc", "xpn", "xpnc",
@@ -120,7 +121,7 @@ def _decks(text: str, pdk: Pdk, wd: Path, plan: Plan, hints: dict | None = None)
     jobs = []
     for corner, pts in plan.groups.items():
         common = dict(lib=lib, corner=corner, q15=q15, pfet=PFET)
-        jobs.append((render(BENCHES["dc"], dut=dut["plain"], points=pts, sat=sat, **common), "dc", corner))
+        jobs.append((render(BENCHES["dc"], dut=dut["plain"], points=pts, sat=sat, nodes=NODES, **common), "dc", corner))
         lp = [dict(t=t, v=v, tian=tian_control("x1.vna", "x1.vn", "v.x1.vtian", "lp",
                                                after_reset=f"option temp={t}\nalter vdd dc={v}"))
               for t, v in pts]

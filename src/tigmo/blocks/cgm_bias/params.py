@@ -23,19 +23,19 @@ class Targets:
     gm_rb: float = 1.025  # gm14*RB aimed at, tt 27 C (limit 0.9-1.1, goal 0.95-1.05; hot and MC move it down/up)
     l_core: float = 20.0  # um, L of Q12-Q15 and of their copies: the longest bin, for matching and rout
     sigma_gm_rb: float = 0.010  # relative 1-sigma of gm*RB each pair (pMOS Q14/Q15, nMOS Q12/Q13) may cause by mismatch
-    veff_n: float = 0.20  # V, Q12/Q13 (and the nMOS reference) Veff at 27 C: matching vs headroom under Q14's drain
+    veff_n: float = 0.12  # V, Q12/Q13 Veff at 27 C: low, for VDS headroom under Q14's drain at 1.62 V (matching by area)
+    veff_ref: float = 0.25  # V, nMOS output reference NR/ON at 27 C: strong enough that a weak self-biased cascode leaves it its VDS
     tail_ratio: float = 1 / 16  # amplifier tail current / I0
-    bias_ratio: float = 1 / 4  # each cascode-bias branch current / I0
     gm_id_pair: float = 20.0  # 1/V, amplifier input pair (weak inversion: its VSG sits below Q14's)
-    gm_id_casc: float = 15.0  # 1/V, output cascodes (moderate-weak inversion: small VGS, large headroom)
     l_pair: float = 1.0  # um, amplifier input pair
     l_casc: float = 1.0  # um, output cascodes
     l_load: float = 2.0  # um, amplifier nMOS mirror load
-    vds_margin_n: float = 0.10  # V, VDS of the nMOS output/reference above its Vdsat (Vcn)
-    vds_margin_p: float = 0.20  # V, VSD of the pMOS output sources above their Vdsat (Vcp)
+    vds_margin_n: float = 0.05  # V, VDS of the nMOS output/reference above its Vdsat, 27 and 125 C
+    vds_margin_p: float = 0.05  # V, VSD of the pMOS output sources above their Vdsat, 27 and 125 C
     fc: float = 100e3  # Hz, Miller estimate gm_pair/(2 pi Cc); measured crossover is about 0.7 of it
     rb_w: float = 0.5  # um, RB segment width (0.35 would extract as the fixed-width _0p35 device)
     rb_seg_max: float = 40.0  # um, longest RB segment (layout folds it)
+    l_inj: float = 8.0  # um, start-up injector: long enough that VN does not overshoot far (slow recovery)
     unit_wf: float = 0.5  # um, finger width of stacked bias devices
     unit_l: float = 20.0  # um, length of one stacked unit
 
@@ -87,8 +87,8 @@ class Cap:
 @dataclass(frozen=True)
 class Params:
     """Everything the netlist template needs. Nets: a (Q14 gate/drain), b (Q15 drain),
-    s15 (Q15 source and n-well), vn (Q12/Q13 gates, amplifier output), vcn/vcp (cascode
-    biases), nref (nMOS output reference), s (start-up node)."""
+    s15 (Q15 source and n-well), vn (Q12/Q13 gates, amplifier output), nref (nMOS output
+    reference), s (start-up node)."""
 
     i0: float  # A, unit branch current at 27 C, tt
     q14: Mos  # pMOS, narrow device of the 4:1 pair, diode-connected (the figure device, 000:99)
@@ -101,14 +101,10 @@ class Params:
     load: Mos  # nMOS mirror load unit (xa_n1 diode; xa_n2 output to vn)
     cc: Cap  # Miller capacitor vn-b
     op: Mos  # pMOS output source (gate a) = Q14's size
-    opc: Mos  # pMOS output cascode (gate vcp)
-    nr: Mos  # nMOS output reference (wide-swing, gate nref) = Q12's size
-    nrc: Mos  # nMOS cascode of the reference and the output (gate vcn)
-    bps: Mos  # pMOS stack, gate a: feeds the Vcn diode
-    bnd: Mos  # nMOS diode stack -> vcn
-    bns: Mos  # nMOS stack, gate vcn (a copy of bnd): draws the Vcp diode current
-    bpd: Mos  # pMOS diode stack -> vcp
-    q8: Mos  # nMOS start-up sense, s to vn, gate a: on only in the zero-current state
+    opc: Mos  # pMOS output cascode, gate a (self-biased), n-well on its source
+    nr: Mos  # nMOS output reference (gate nref) and output source ON
+    nrc: Mos  # nMOS cascode of the reference and the output, gate nref (self-biased)
+    q8: Mos  # nMOS start-up senses Q8 (gate b, s to vn) and Q8A (gate a, s to b): on only in a wrong state
     q9: Mos  # pMOS, gate a: pulls s high once the loop runs
     qs: Mos  # pMOS injector, gate s: pushes current into vn from the zero-current state
     models: dict  # role -> kit device name (documentation)

@@ -151,33 +151,22 @@ def size(pdk: Pdk, tabs, t: Targets = Targets()) -> tuple[Params, dict]:
     eps = 0.01
     sens = (_gm_rb_skewed(tp, wf, t.l_core, rb.ohms, eps) / _gm_rb_skewed(tp, wf, t.l_core, rb.ohms, 0.0) - 1) / eps
     q12, dn = _nmos_mirror(tn, i0, va, t, a_n, abs(sens))
-    # current mismatch of the pair -> gm*RB: the loop solved with I15 = (1 + eps) I14, RB fixed
-    eps = 0.01
-    sens = (_gm_rb_skewed(tp, wf, t.l_core, rb.ohms, eps) / _gm_rb_skewed(tp, wf, t.l_core, rb.ohms, 0.0) - 1) / eps
     sig_i = dn["gm_id"] * a_n * math.sqrt(2 / q12.area)
     rep["nmos"] = dict(vgs=dn["vgs"], veff=dn["veff"], vdsat=dn["vdsat"], gm_id=dn["gm_id"], s=q12.s,
                        sigma_current=sig_i, sens_gm_rb_per_current=sens, sigma_gm_rb=abs(sens) * sig_i)
     rep["sigma_gm_rb_total"] = math.hypot(rep["core"]["sigma_pair"], abs(sens) * sig_i)
 
-    # 4. cascodes and their biases
-    vds_n = dn["vdsat"] + t.vds_margin_n
-    vsd_p = c["vdsat14"] + t.vds_margin_p
-    dnc = size_for(tabs, "nfet", "tt", T0, t.l_casc, i0, gm_id=t.gm_id_casc, vds=0.5, vsb=vds_n)
-    dpc = size_for(tabs, "pfet", "tt", T0, t.l_casc, i0, gm_id=t.gm_id_casc, vds=0.5)
-    vcn = dnc.vgs + vds_n
-    vsg_cp = dpc.vgs + vsd_p  # vdd - vcp
-    ib = t.bias_ratio * i0
+    # 4. self-biased cascodes: the pMOS output cascodes take Q14's gate a, the nMOS ones the
+    #    reference's gate nref; the bottom device then sits at |VDS| = VGS(bottom) - VGS(cascode).
+    #    The cascode (own n-well / VSB from the tables) is picked wide and weak so that this is
+    #    at least Vdsat + vds_margin at 27 C and at 125 C (tt tables).
+    opc, rp = _cascode(tp, i0, vsg14, c["vdsat14"], t.vds_margin_p, t, p_side=True)
+    nr, dr = _nmos_mirror(tn, i0, 0.6, replace(t, veff_n=t.veff_ref), a_n, 0.0)
+    nrc, rn = _cascode(tn, i0, dr["vgs"], dr["vdsat"], t.vds_margin_n, t, p_side=False)
+    rep["cascode"] = dict(p=rp, n=rn)
+    # 5. amplifier
     u = (t.unit_wf, t.unit_l)
     i_unit_p = _unit_current(tp, vsg14, *u, vds=0.9)
-    s_bps = max(1, round(i_unit_p / ib))
-    i_bn = i_unit_p / s_bps
-    s_bnd, v_bnd = _stack_for_vgs(tn, i_bn, *u, vcn)
-    i_bp = i_bn  # bns is a copy of the bnd stack, gate vcn
-    s_bpd, v_bpd = _stack_for_vgs(tp, i_bp, *u, vsg_cp)
-    rep["cascode"] = dict(vds_n=vds_n, vsd_p=vsd_p, vcn=vcn, vcn_got=v_bnd, vsg_cp=vsg_cp,
-                          vsg_cp_got=v_bpd, vgs_nc=dnc.vgs, vsg_pc=dpc.vgs, i_vcn=i_bn, i_vcp=i_bp)
-
-    # 5. amplifier
     i_tail_want = t.tail_ratio * i0
     s_tail = max(1, round(i_unit_p / i_tail_want))
     i_tail = i_unit_p / s_tail
@@ -187,14 +176,14 @@ def size(pdk: Pdk, tabs, t: Targets = Targets()) -> tuple[Params, dict]:
     side = mim_square(cc_f)
     cc = Cap(side, side, mim_farads(side, side))
     vdsat_tail = _lk(tp, ("vdsat",), temp=T0, L=t.unit_l, wf=t.unit_wf, vds=0.3, vsb=0.0, vgs=vsg14)["vdsat"]
-    rep["hints"] = dict(a=va, b=va, s15=VDD - c["dv"], vn=dn["vgs"], nref=dn["vgs"], vcn=vcn, vcp=VDD - vsg_cp,
+    rep["hints"] = dict(a=va, b=va, s15=VDD - c["dv"], vn=dn["vgs"], nref=dr["vgs"],
                         tail=va + dpair.vgs, d1=dload.vgs, s=VDD)
     rep["amp"] = dict(i_tail=i_tail, gm_pair=dpair.gm, vsg_pair=dpair.vgs, vsd_tail=vsg14 - dpair.vgs,
                       vdsat_tail=vdsat_tail, cc=cc.farads, fc_est=dpair.gm / (2 * math.pi * cc.farads))
 
     # 6. start-up: Q9 one unit (pulls s up with ~i_unit_p once running); Q8 at the shortest
     #    grid L of the unit width whose running-state current (VGS = Va - Vn + 0.1 V margin, at
-    #    1.98 V, 125 C) stays below 1 % of Q9's; the injector one unit finger at L = l_pair.
+    #    1.98 V, 125 C) stays below 1 % of Q9's; the injector one finger at L = l_inj.
     q9 = Mos(PFET, *u)
     va_hi = 1.98 - vsg14
     vgs8 = va_hi - dn["vgs"]
@@ -202,8 +191,8 @@ def size(pdk: Pdk, tabs, t: Targets = Targets()) -> tuple[Params, dict]:
                 _unit_current(tn, max(vgs8 + 0.1, 0.0), t.unit_wf, L, vds=1.0, temp=125.0) < 0.01 * i_unit_p),
                tn.grid.l[-1])
     q8 = Mos(NFET, t.unit_wf, q8l)
-    qs = Mos(PFET, t.unit_wf, t.l_pair)
-    i_inj = _unit_current(tp, 1.62 - 0.0, t.unit_wf, t.l_pair, vds=1.0)
+    qs = Mos(PFET, t.unit_wf, t.l_inj)
+    i_inj = _unit_current(tp, 1.62 - 0.0, t.unit_wf, t.l_inj, vds=1.0)
     rep["startup"] = dict(q9_current=i_unit_p, q8_vgs_running=vgs8, q8_l=q8l,
                           q8_leak_125=_unit_current(tn, max(vgs8, 0.0), t.unit_wf, q8l, vds=1.0, temp=125.0),
                           injector_current=i_inj)
@@ -212,18 +201,45 @@ def size(pdk: Pdk, tabs, t: Targets = Targets()) -> tuple[Params, dict]:
         i0=i0, q14=q14, q15=q15, rb=rb, q12=q12, q13=q12,
         tail=Mos(PFET, *u, s=s_tail), pair=Mos(PFET, dpair.wf, dpair.l, m=dpair.m),
         load=Mos(NFET, dload.wf, dload.l, m=dload.m), cc=cc,
-        op=q14, opc=Mos(PFET, dpc.wf, dpc.l, m=dpc.m), nr=q12, nrc=Mos(NFET, dnc.wf, dnc.l, m=dnc.m),
-        bps=Mos(PFET, *u, s=s_bps), bnd=Mos(NFET, *u, s=s_bnd), bns=Mos(NFET, *u, s=s_bnd),
-        bpd=Mos(PFET, *u, s=s_bpd), q8=q8, q9=q9, qs=qs, models=dict(MODELS))
+        op=q14, opc=opc, nr=nr, nrc=nrc, q8=q8, q9=q9, qs=qs, models=dict(MODELS))
     # predicted figures at tt over temperature (RB as drawn)
     pred = {}
     for temp in (-40.0, 27.0, 125.0):
         r = rb_at_temp(tp, p, temp)
         k = r["i"] / i0
-        total = r["i"] * 5 + k * (i_tail + i_bn + i_bp)
+        total = r["i"] * 5 + k * i_tail
         pred[f"{temp:g}"] = dict(i0=r["i"], gm_rb=r["gm_rb"], pf=r["pf"], veff14=r["veff14"], i_total=total)
     rep["predicted_tt"] = pred
     return p, rep
+
+
+def _cascode(tab, i0, vgs_bottom, vdsat_bottom, margin, t: Targets, p_side: bool):
+    """(Mos, report) of a self-biased cascode at I0: the grid geometry (wf, L from l_casc..4 um,
+    m fingers) with the largest worst-case margin VGS(bottom) - VGS(cascode) - Vdsat(bottom) over
+    27 and 125 C, among those reaching `margin` the smallest gate area. The bottom device is
+    taken at its 27 C bias (its VGS drops with temperature about as fast as the cascode's)."""
+    best = None
+    for wf in tab.grid.wf:
+        for L in (t.l_casc, 2.0, 4.0):
+            for m in (1, 2, 4, 8, 16):
+                worst = None
+                try:
+                    for temp in (T0, 125.0):
+                        vsb = 0.0 if p_side else max(vgs_bottom - 0.25, 0.0)
+                        vc = _lk(tab, ("vgs",), temp=temp, L=L, wf=wf, vds=0.45, vsb=vsb,
+                                 id_w=i0 / (m * wf))["vgs"]
+                        mg = vgs_bottom - vc - vdsat_bottom
+                        worst = mg if worst is None else min(worst, mg)
+                except TigmoError:
+                    continue
+                ok = worst >= margin
+                area = wf * L * m
+                key = (not ok, area if ok else -worst)
+                if best is None or key < best[0]:
+                    best = (key, Mos(PFET if p_side else NFET, wf, L, m=m), dict(margin=worst, area=area))
+    if best is None:
+        raise TigmoError("size: no cascode geometry on the tables")
+    return best[1], best[2]
 
 
 def _nmos_mirror(tn, i0, va, t: Targets, a_n, sens):
@@ -231,18 +247,19 @@ def _nmos_mirror(tn, i0, va, t: Targets, a_n, sens):
     within 25 mV of veff_n and whose area keeps its share of sigma(gm*RB) at sigma_gm_rb."""
     best = None
     for wf in tn.grid.wf:
-        for s in range(1, 5):
-            try:
-                r = _lk(tn, ("vgs", "veff", "vdsat", "gm_id"), temp=T0, L=t.l_core, wf=wf,
-                        vds=max(va, 0.1), vsb=0.0, id_w=i0 * s / wf)
-            except TigmoError:
-                continue
-            area = wf * t.l_core * s
-            sigma = sens * r["gm_id"] * a_n * math.sqrt(2 / area)
-            ok = abs(r["veff"] - t.veff_n) <= 0.025 and sigma <= t.sigma_gm_rb
-            key = (not ok, area if ok else abs(r["veff"] - t.veff_n))
-            if best is None or key < best[0]:
-                best = (key, Mos(NFET, wf, t.l_core, s=s), r)
+        for m in (1, 2, 3, 4):
+            for s in range(1, 5):
+                try:
+                    r = _lk(tn, ("vgs", "veff", "vdsat", "gm_id"), temp=T0, L=t.l_core, wf=wf,
+                            vds=max(va, 0.1), vsb=0.0, id_w=i0 * s / (m * wf))
+                except TigmoError:
+                    continue
+                area = m * wf * t.l_core * s
+                sigma = sens * r["gm_id"] * a_n * math.sqrt(2 / area)
+                ok = abs(r["veff"] - t.veff_n) <= 0.025 and sigma <= t.sigma_gm_rb
+                key = (not ok, area if ok else abs(r["veff"] - t.veff_n))
+                if best is None or key < best[0]:
+                    best = (key, Mos(NFET, wf, t.l_core, m=m, s=s), r)
     if best is None:
         raise TigmoError("size: no nMOS mirror unit on the tables")
     return best[1], best[2]
@@ -267,13 +284,12 @@ def report_text(p: Params, rep: dict) -> str:
          f"Veff14 {c['veff14']:.3f} V, gm/ID {c['gm_id14']:.2f} /V",
          f"  RB = {p.rb.ohms / 1e6:.4f} Mohm = {p.rb.n} x xhigh_po {p.rb.w}/{p.rb.l} um "
          f"(I0*RB = {c['dv'] * 1e3:.1f} mV); pf gain gm15/((1+gm15 RB) gm14) = {c['pf']:.3f}",
-         f"  Q12/Q13 nfet {p.q12.w}/{p.q12.l} x{p.q12.s} in series: VGS {nm['vgs']:.3f} V, Veff {nm['veff']:.3f} V, "
+         f"  Q12/Q13 nfet {p.q12.w}/{p.q12.l}, {p.q12.m} column(s) of {p.q12.s} in series: VGS {nm['vgs']:.3f} V, Veff {nm['veff']:.3f} V, "
          f"gm/ID {nm['gm_id']:.1f}",
          f"  mismatch: sigma(gm*RB) pair {c['sigma_pair'] * 100:.2f} %, nMOS {nm['sigma_gm_rb'] * 100:.2f} % "
          f"(d(gmRB)/gmRB per dI/I = {nm['sens_gm_rb_per_current']:.2f}), total {rep['sigma_gm_rb_total'] * 100:.2f} %",
-         f"  cascodes: nfet {p.nrc.w}/{p.nrc.l} x{p.nrc.m}, pfet {p.opc.w}/{p.opc.l} x{p.opc.m}; "
-         f"Vcn {cs['vcn']:.3f} V (stack of {p.bnd.s} gives {cs['vcn_got']:.3f}), vdd-Vcp {cs['vsg_cp']:.3f} V "
-         f"(stack of {p.bpd.s} gives {cs['vsg_cp_got']:.3f})",
+         f"  cascodes (self-biased): pfet {p.opc.w}/{p.opc.l} x{p.opc.m} at a (bottom margin "
+         f"{cs['p']['margin']:.3f} V), nfet {p.nrc.w}/{p.nrc.l} x{p.nrc.m} at nref ({cs['n']['margin']:.3f} V)",
          f"  amplifier: tail {a['i_tail'] * 1e9:.1f} nA ({p.tail.s} units), pair {p.pair.w}/{p.pair.l} x{p.pair.m} "
          f"VSG {a['vsg_pair']:.3f} V, tail VSD {a['vsd_tail']:.3f} V (Vdsat {a['vdsat_tail']:.3f}); "
          f"Cc {a['cc'] * 1e15:.0f} fF ({p.cc.w} um square), fc est {a['fc_est'] / 1e3:.0f} kHz",

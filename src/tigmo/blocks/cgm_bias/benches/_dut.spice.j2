@@ -1,6 +1,7 @@
-{#- The cell with its bench loads, shared by every bench: ibn sinks from and ibp sources into
-    ideal 0.9 V sources (mid-rail, inside both outputs' compliance at 1.62 V); their currents
-    are the output currents. rshunt: 1 Tohm from every node to ground, a simulator aid against
+{#- The cell with its bench loads, shared by every bench: ibn sinks from an ideal 1.0 V source
+    (a load returned high, as an nMOS sink's load is) and ibp sources into an ideal 0.6 V source
+    (a load returned low); both inside the outputs' compliance at 1.62 V. Their currents are the
+    output currents. rshunt: 1 Tohm from every node to ground, a simulator aid against
     the singular first Newton steps the xhigh_po model can cause; it loads the highest-impedance
     node (Q15's drain, about 1 Gohm) by 0.1 %. The .nodeset (the sizing's predicted operating
     point at 1.8 V) is a starting guess for Newton only: from an all-zero guess ngspice found, at
@@ -9,6 +10,6 @@
 .option rshunt=1e12
 .include {{ netlist }}
 X1 vdd 0 ibn ibp cgm_bias
-Vn ibn 0 0.9
-Vp ibp 0 0.9
+Vn ibn 0 1.0
+Vp ibp 0 0.6
 {{ nodeset }}

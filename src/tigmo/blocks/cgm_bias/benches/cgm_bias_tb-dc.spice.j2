@@ -25,6 +25,9 @@ echo "@@ i15 {{ t }} {{ v }} $&i15"
 echo "@@ ibn {{ t }} {{ v }} $&ibn"
 echo "@@ ibp {{ t }} {{ v }} $&ibp"
 echo "@@ veff14 {{ t }} {{ v }} $&veff14"
+{%- for n in nodes %}
+echo "@@ v_{{ n }} {{ t }} {{ v }} $&v(x1.{{ n }})"
+{%- endfor %}
 {%- for name, model in sat %}
 let m = abs(@m.x1.{{ name }}.m{{ model }}[vds]) - abs(@m.x1.{{ name }}.m{{ model }}[vdsat])
 echo "@@ sat_{{ name }} {{ t }} {{ v }} $&m"
