@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from tigmo import TigmoError
-from tigmo.postlayout import _value, extract_parasitics, rename_like, sim_netlist
+from tigmo.postlayout import _value, drop_negative_caps, extract_parasitics, rename_like, sim_netlist
 
 SCH = """.subckt blk vdd vss out
 XM1 out g vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=1.0 m=2 mult=2
@@ -49,6 +49,11 @@ def test_rename_like_rejects_foreign_device():
     bad = EXT.replace("X2 g g vss vss", "X2 g out vss vss")
     with pytest.raises(TigmoError, match="no counterpart"):
         rename_like(bad, SCH)
+
+
+def test_negative_caps_dropped():
+    text, n = drop_negative_caps(EXT + "C9 out.t2 vss -3.1f\n")
+    assert n == 1 and "-3.1f" not in text and "C0 out vss 1.5f" in text
 
 
 def test_value_units():

@@ -119,6 +119,19 @@ def sim_netlist(text: str, top: str, pins: list[str]) -> str:
     return "\n".join(out) + "\n"
 
 
+def drop_negative_caps(text: str) -> tuple[str, int]:
+    """Remove the (rare) negative capacitors Magic's coupling bookkeeping can leave: one on a
+    dangling extresist node makes an unstable pole and stalls a transient."""
+    out, n = [], 0
+    for line in text.splitlines():
+        w = line.split()
+        if line[:1] in "Cc" and len(w) >= 4 and _value(w[3]) < 0:
+            n += 1
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n", n
+
+
 _MOS = re.compile(r"sky130_fd_pr__[np]fet")
 _MIM = re.compile(r"sky130_fd_pr__cap_mim")
 
@@ -305,7 +318,9 @@ def run(block: str, args, sign_off: bool = True) -> dict:
     sch = read_schematic(sch_path)
     net, stats = extract_parasitics(paths["dir"] / f"{block}_flat.gds", block, paths["dir"] / "pex", pdk,
                                     rc_nets_of(sch, ("vdd", "vss")))
-    text, dummies = rename_like(sim_netlist(net.read_text(), block, sch.pins), sch_text)
+    text, negative = drop_negative_caps(sim_netlist(net.read_text(), block, sch.pins))
+    text, dummies = rename_like(text, sch_text)
+    stats["negative_caps_dropped"] = negative
     (paths["dir"] / "pex" / f"{block}.pex.sim.spice").write_text(text)
     stats["dummies"] = dummies
     print(f"{block}: extracted {stats['capacitors']} capacitors ({stats['total_c_fF']:.0f} fF), "

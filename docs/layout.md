@@ -78,3 +78,72 @@ Measured on 2 cores (`taskset -c 0,1`) with magic 8.3, netgen 1.5, klayout 0.30:
 
 KLayout's deck costs about 4 s even on a small cell (start-up and rule set), so it sets the
 floor. The layout test suite (25 tests) takes about 70 s on 2 cores.
+
+## Whole blocks (`python -m tigmo layout <block>`, `make layout`)
+`tigmo.layout_flow` reads the sized netlist (`build/<block>/<block>.spice`, written by `size`),
+builds the block with `tigmo.layout.assemble.build(schematic, floorplan)` and signs it off into
+`build/<block>/layout/` (`<block>.gds`, the claimed `<block>.spice`, the LVS reference
+`<block>.lvs.spice`, `<block>.claims.json`, `layout.json` with area, bounding box and checks).
+The floorplan (`tigmo.blocks.<block>.layout.floorplan`) only says what goes where; every size
+comes from the sized netlist, so a new sizing regenerates the layout (both blocks' sizings
+changed several times while this was written; the floorplans followed without edits of numbers).
+
+| module | what |
+|---|---|
+| `schematic.read_schematic` | X lines grouped as MOS *stacks* (series gates through private nodes, `m` columns; identical parallel lines merged), resistor *chains*, PNPs, MIM caps |
+| `stack.mos_stack(kind, w, l, k, vt, tie)` | the unit cell: `k` gates in series on one diffusion, every S/D contacted (ports SD0..SDk, G), `vt="lvt"` draws lvtn; `tie` makes a dummy |
+| `mim.mim_cap(w, l)` | `cap_mim_m3_1`: met3 plate, capm, via3 grid, met4 top plate out to a met3 island 1.7 um clear of the capm |
+| `patterns.arrange(counts, cols)` | common-centroid rows by search (every letter's centroid on the grid centre; filler dummies where the counts need holes) |
+| `assemble` | bands stacked bottom to top, items side by side: `MosSection` (groups of units in rows: matched groups in common centroid, `split` stacks, `flow` groups that pour long stacks into rows; edge dummies strapped to the ring; a tap stripe under every other row for latch-up), `ResBank` (chains in one row, interdigitated / common-centroid, dummies, MIM caps over the bodies with a met1 shield on the substrate net between), `PnpItem` (1:8 array with its 16-unit dummy border), `CapItem` |
+| `router` (extended) | `plan_levels`: track order per channel so that verticals entering from above and below never meet (a pin from below near one of another net from above gets a track two levels lower); `pack=True`: nets whose spans do not overlap share a spine column; `extend`: pin spines up to the top edge; short verticals drawn as wide as their pads |
+
+Conventions: supply rails are met1 verticals on the right (band pins of the router; rail nets in
+a section's inner channels land on that section's ring when it is the same net); the other pins
+get a met3 spine up to the top edge, labelled there (met3.pin; rails met1.pin) for LVS and the LEF;
+every other routed net is named by a plain text on its first track and every private stack node
+on its strip, so extracted netlists carry the schematic's net names. LVS compares against the
+sized schematic with two declared additions (`assemble.lvs_reference`): the layout's dummies
+(every terminal on one net), and xhigh_po segments at the kit's fixed widths (0.35, 0.69 ...)
+under the kit's fixed-width name (`res_xhigh_po_0p35 l=`), which the kit defines as exactly
+`res_xhigh_po w=0.35` (combined/rescap models; ngspice loads them too).
+
+Results on the sizings of 16 Dec 03:00 (2 cores, `taskset -c 0,1`): both blocks 0 KLayout DRC items,
+0 Magic `drc(full)` errors, LVS "Circuits match uniquely" with no property errors and the pins
+matched, rings and symmetry pass.
+
+| block | bounding box (um) | area | goal | sign-off time |
+|---|---|---|---|---|
+| bandgap | (-11.85, -0.50) - (133.80, 291.27): 145.6 x 291.8 | 42 490 um2 | 20 000 um2 | 30 s |
+| cgm_bias | (-10.25, -0.50) - (121.78, 104.53): 132.0 x 105.0 | 13 870 um2 | 5 000 um2 | 15 s |
+
+Neither meets its area goal. The bandgap carries CC1 = 18 pF: 95 x 95 um of MIM (9 090 um2,
+placed over the resistor bank, which it covers with a met1 shield), R1/R3 segments of 117 um
+(the bank is 125 um tall), 1 120 um2 of MP1 gate and 1 250 um2 of A1's pair. The bias cell has
+62 gates of L = 20 um (1 260 um of gate length in 0.5-1.5 um widths). Beyond the devices the
+flow costs: a channel per row (tracks plus 0.95 um of clearance), a tap stripe every other row,
+about 11 um of spine columns on the left and 5 um of rails on the right. Both would shrink
+with caps over the MOS rows (needs met3-free routing under them) and with a router that does
+not give every net a full-width track.
+
+Planted faults on the whole blocks (tests/test_layout_blocks.py), each caught: vref/iref
+(ibn/ibp) shorted on met3 (LVS), the `x` (`nref`) track cut (LVS), every unit of a matched
+mirror 100 nm wider (LVS property error), poly 150 nm from poly (KLayout poly.2), a PNP unit
+(a mirror unit) moved 100 nm (symmetry), the bank's ring deleted (ring check).
+
+## Post-layout (`python -m tigmo check <block> --layout`, `make postlayout`)
+`tigmo.postlayout`: sign-off, then Magic extraction of the flat layout with every capacitance
+(`ext2spice cthresh 0`) and the wiring resistance (`extresist`, one `include` per net) of the
+resistor and PNP-emitter nets that are no MOS body (a body net would mesh its n-well). The
+netlist becomes a drop-in for the schematic subcircuit: pins in the schematic's order, the
+schematic's instance names and S/D order on the devices (matched by model, size within 1 %
+and nets; `m=N` lines map to `<name>_m<i>`; dummies become `xdummy<i>`), negative capacitors
+(Magic leaves the odd one on a dangling extresist node; it stalls a transient) dropped. The
+block's own `measure` then runs on the schematic and on the extracted netlist under one plan
+(tt 27 C 1.8 V, ss 125 C 1.62 V, ff -40 C 1.98 V, 30-sample Monte Carlo with the block's fixed
+seed); the spec check prints both views, a side-by-side table and every figure that moved by
+more than 2 % (2 dB, 5 degrees); `build/<block>/layout/check_layout.json` keeps it all. The
+explanations are in the Layout sections of docs/bandgap.md and docs/cgm_bias.md.
+
+Test time (2 cores): tests/test_layout_units.py 13 tests 22 s, tests/test_layout_blocks.py
+16 tests (both blocks, six faults each) 75 s, tests/test_postlayout.py 6 tests 1 s. The
+post-layout benches are not in the test suite (bandgap about 3.5 min, bias cell about 10 min).
