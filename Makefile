@@ -6,10 +6,27 @@ export PYTHONPATH := $(CURDIR)/src
 NPROC   := $(shell nproc)
 PKGS    := numpy scipy sympy jinja2 pytest klayout matplotlib
 
-.PHONY: all setup tools hand spec test clean
+.PHONY: all setup tools hand spec size check signoff mc300 test clean
+# The main job: full sign-off of both blocks (all corners and supplies, -40/27/125 C, Monte Carlo
+# 300, layout, DRC, LVS, extraction and post-layout benches, views, datasheets).
 all: setup tools
 	$(PY) -m tigmo hand
 	$(PY) -m tigmo spec
+	$(MAKE) signoff
+
+signoff: size
+	$(PY) -m tigmo check cgm_bias
+	$(PY) -m tigmo check bandgap
+	$(PY) -m tigmo check cgm_bias --layout
+	$(PY) -m tigmo check bandgap --layout
+	$(PY) -m tigmo views --release
+	$(PY) -m tigmo datasheet
+
+size: setup tools
+	$(PY) -m tigmo size
+
+mc300: size
+	$(PY) -m tigmo check --mc 300
 
 $(VENV)/.stamp: pyproject.toml
 	@command -v $(PY311) >/dev/null || { echo "error: $(PY311) not found (Python 3.11 required)"; exit 1; }
@@ -30,7 +47,7 @@ spec: setup
 	$(PY) -m tigmo spec
 
 # pytest exit code 5 ("no tests collected") is a failure, like any other non-zero code.
-test: setup tools
+test: setup tools size
 	$(PY) -m pytest -q --junitxml=build/test-report.xml
 	$(PY) -m tigmo.faults build/test-report.xml
 
