@@ -268,15 +268,15 @@ load split into single gates 6 + 6 in common centroid, MA2LD/MA2LO and MR/MO eac
 seven-gate MS1 stack). Edge dummies on every row, guard ring round every section.
 
 Sign-off: KLayout sky130A_mr.drc 0 items, Magic drc(full) 0 errors, LVS "Circuits match uniquely"
-(38 device classes after parallel/series merging, 19 nets, pins vdd vss vref iref matched, no
-property errors), rings and symmetry pass. Bounding box (-11.85, -0.50) - (133.80, 291.27) um,
+(38 devices after netgen's parallel/series merging, 19 nets, pins vdd vss vref iref matched,
+no property errors), rings and symmetry pass. Bounding box (-11.85, -0.50) - (133.80, 291.27) um,
 145.6 x 291.8 um = 42 490 um2 against the 20 000 um2 goal: CC1 alone is 95 x 95 um (9 090 um2;
 it sits over the resistor bank, which its 117 um segments make 125 um tall), and the 20 um
 gates of MP1, A1's pair and loads and MS1 fill five rows of about 115 um; docs/layout.md lists
 the flow's own overheads.
 
-Extraction: 679 capacitors (3.80 pF in all, most of it the wells and the CC1 plates to the
-substrate), 402 wiring resistors on the 31 resistor/emitter nets (one negative capacitor of
+Extraction: 679 capacitors (3.80 pF in all: 1.16 pF between vdd and vss, the n-wells and
+CC1's bottom plate over the shield; 0.87 pF between pb and vdd, beside CC1's 18 pF), 402 wiring resistors on the 31 resistor/emitter nets (one negative capacitor of
 Magic's dropped), 66 dummies. Plan: tt 27 C 1.8 V, ss 125 C 1.62 V, ff -40 C 1.98 V, 30-run
 Monte Carlo (seed 20261216), 3 min 21 s on two cores for both views.
 
