@@ -27,7 +27,7 @@ BUILD = ROOT / "build" / "tests" / "layout_blocks"
 # block -> (net to open, unit cell to mis-size, matched instance to move (dx nm), area goal um2)
 BLOCKS = {
     "bandgap": dict(open="x", missize="bandgap_b3_p_mirror_u", move=("Q21", 100), goal=20000),
-    "cgm_bias": dict(open="nref", missize="cgm_bias_b0_n_mirror_u", move=("mirror_A0_1", 100), goal=5000),
+    "cgm_bias": dict(open="nref", missize="cgm_bias_b0_n_mirror_u", move=("n.mirror", 100), goal=5000),
 }
 
 
@@ -107,6 +107,10 @@ def test_spacing_cut_fails_drc(block, pdk):
 def test_unit_off_centroid_fails_symmetry(block):
     name, built, paths, _ = block
     inst, dx = BLOCKS[name]["move"]
+    claims = load_claims(paths["claims"])
+    for g in claims["groups"]:  # a claimed group: its first 'A' unit of the bottom row
+        if g["name"] == inst:
+            inst = f"{inst.split('.')[-1]}_A0_{g['pattern'][0].index('A')}"
     gds = faults.move_instance(paths["gds"], name, inst, dx, 0, _faulty(name, paths, "move"))
     r = symmetry_check(gds, name, load_claims(paths["claims"]))
     assert not r.passed and "centroid" in " ".join(r.errors)

@@ -22,6 +22,7 @@ which only says what goes where; a change of sizing regenerates the layout.
 from __future__ import annotations
 
 import math
+import re
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -194,28 +195,8 @@ def _group_units(sch: Schematic, g: Group, rails: set[str]) -> tuple[dict, tuple
     long single stack (the chunks' joints are routed)."""
     shapes, units = set(), {}
     for letter, sname in g.letters:
-        if sname not in sch.stacks:
-            raise TigmoError(f"group {g.name}: no MOS '{sname}' in the schematic "
-                             f"(has {', '.join(sorted(sch.stacks))})")
-        st = sch.stacks[sname]
-        nets = _oriented(st, rails)
-        shapes.add((st.kind, st.vt, st.w, st.l, st.body))
-        if g.split or (st.m > 1 and st.s > 1):
-            cuts = [(i, i + 1) for i in range(st.s)]
-        elif g.chunk and st.s > g.chunk:
-            n = math.ceil(st.s / g.chunk)
-            sizes = [st.s // n + (1 if i < st.s % n else 0) for i in range(n)]
-            starts = [sum(sizes[:i]) for i in range(n)]
-            cuts = [(a, a + s2) for a, s2 in zip(starts, sizes)]
-        else:
-            cuts = [(0, st.s)]
-        maps = []
-        for _ in range(st.m):
-            for a, b in cuts:
-                mp = {f"SD{j}": nets[a + j] for j in range(b - a + 1)}
-                mp["G"] = st.gate
-                maps.append((b - a, mp, (st.vt, st.w, st.l)))
-        units[letter] = maps
+        for st in stacks_named(sch, sname, g.name):
+            _add_units(units, letter, st, g, rails, shapes)
     if g.flow:  # a flow group may mix sizes: one kind and body is enough
         shapes = {(k, "", 0.0, 0.0, b) for k, _, _, _, b in shapes}
     if len(shapes) != 1:
@@ -224,6 +205,38 @@ def _group_units(sch: Schematic, g: Group, rails: set[str]) -> tuple[dict, tuple
     if g.matched and len(ks) != 1:
         raise TigmoError(f"group {g.name}: matched units must have one series count (got {sorted(ks)})")
     return units, shapes.pop()
+
+
+def stacks_named(sch: Schematic, name: str, group: str = "") -> list[Stack]:
+    """The stack called ``name``, or every stack ``name_<n>`` (parallel copies the sizing wrote
+    as separate stacks, e.g. q12_1 .. q12_4)."""
+    if name in sch.stacks:
+        return [sch.stacks[name]]
+    got = [st for n, st in sorted(sch.stacks.items()) if re.fullmatch(re.escape(name) + r"_\d+", n)]
+    if not got:
+        raise TigmoError(f"group {group}: no MOS '{name}' in the schematic (has {', '.join(sorted(sch.stacks))})")
+    return got
+
+
+def _add_units(units: dict, letter: str, st: Stack, g: "Group", rails: set[str], shapes: set) -> None:
+    """Append the units of one stack to ``units[letter]`` (see _group_units)."""
+    nets = _oriented(st, rails)
+    shapes.add((st.kind, st.vt, st.w, st.l, st.body))
+    if g.split or (st.m > 1 and st.s > 1):
+        cuts = [(i, i + 1) for i in range(st.s)]
+    elif g.chunk and st.s > g.chunk:
+        n = math.ceil(st.s / g.chunk)
+        sizes = [st.s // n + (1 if i < st.s % n else 0) for i in range(n)]
+        starts = [sum(sizes[:i]) for i in range(n)]
+        cuts = [(a, a + s2) for a, s2 in zip(starts, sizes)]
+    else:
+        cuts = [(0, st.s)]
+    maps = units.setdefault(letter, [])
+    for _ in range(st.m):
+        for a, b in cuts:
+            mp = {f"SD{j}": nets[a + j] for j in range(b - a + 1)}
+            mp["G"] = st.gate
+            maps.append((b - a, mp, (st.vt, st.w, st.l)))
 
 
 def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, rails: set[str],
@@ -775,8 +788,8 @@ def build(sch: Schematic, fp: Floorplan, tech: Tech = SKY130) -> Built:
     rails = set(fp.rails)
     top = new_block(fp.name, sch.pins, tech=tech)
     ly = top.layout
-    used_stacks = {n for b in fp.bands for it in b.items if isinstance(it, MosSection)
-                   for g in it.groups for _, n in g.letters}
+    used_stacks = {st.name for b in fp.bands for it in b.items if isinstance(it, MosSection)
+                   for g in it.groups for _, n in g.letters for st in stacks_named(sch, n, g.name)}
     used_chains = {n for b in fp.bands for it in b.items if isinstance(it, ResBank)
                    for g in it.groups for _, n in g.letters}
     used_caps = {n for b in fp.bands for it in b.items for n in

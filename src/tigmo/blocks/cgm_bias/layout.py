@@ -8,8 +8,9 @@ number of rows).
 
 Floorplan, bottom to top:
   band 0  n-MOS (substrate, vss): Q12 : Q13 and the nMOS output mirror NR : ON in common
-          centroid (their two-gate stacks split into single gates), the cascode-bias stacks,
-          the amplifier's load, the start-up and cascode switches; the RB bank beside it
+          centroid (their two-gate stacks split into single gates), every other n-MOS (cascode-
+          bias stacks, the amplifier's load, start-up and cascode switches) poured into rows;
+          the RB bank beside it
           (dummies at both ends) with the Miller caps over the resistor bodies
   band 1  p-MOS in n-wells of their own: Q15 (well = its source s15), the amplifier's input
           pair (well = tail, common centroid)
@@ -20,8 +21,11 @@ Floorplan, bottom to top:
 from __future__ import annotations
 
 import math
+import re
 
-from tigmo.layout.assemble import Band, Floorplan, Group, MosSection, ResBank, ResGroup
+from tigmo import TigmoError
+from tigmo.layout.assemble import Band, Floorplan, Group, MosSection, ResBank, ResGroup, stacks_named
+from tigmo.layout.patterns import arrange
 from tigmo.layout.schematic import Schematic
 
 BLOCK = "cgm_bias"
@@ -43,22 +47,41 @@ def floorplan(sch: Schematic) -> Floorplan:
         names = sorted(n for n, st in sch.stacks.items() if st.kind == "p" and st.body == well)
         own.append(MosSection(f"p_{well}", (Group(well, tuple(zip(LETTERS, names)), cols=4, matched=False),)))
     vdd_p = tuple(zip(LETTERS, sorted(n for n, st in sch.stacks.items() if st.kind == "p" and st.body == "vdd")))
+    # the two nMOS mirrors in common centroid when their unit counts allow one, else poured
+    pairs = [g for g in (_pair(sch, "mirror", "q12", "q13"), _pair(sch, "out_n", "nr", "on")) if g]
+    paired = {n for g in pairs for _, n in g.letters}
+    others_n = tuple(zip(LETTERS, sorted(n for n, st in sch.stacks.items() if st.kind == "n"
+                                         and re.sub(r"_\d+$", "", n) not in paired)))
     return Floorplan(BLOCK, (
-        Band((MosSection("n", (
-            Group("mirror", (("A", "q12"), ("B", "q13")), cols=4, split=True),
-            Group("out_n", (("A", "nr"), ("B", "on")), cols=4, split=True),
-            Group("bias_n", (("A", "bnd"), ("B", "bns"), ("C", "a_n1"), ("E", "a_n2")), cols=0,
-                  matched=False, flow=True),
-            Group("switch_n", (("A", "q8"), ("B", "nrc"), ("C", "onc")), cols=3, matched=False),
+        Band((MosSection("n", tuple(pairs) + (
+            Group("bias_n", others_n, cols=0, matched=False, flow=True),
         ), width=WIDTH), ResBank("rbank", (ResGroup("rb", (("A", "rb"),), matched=False, pitch=pitch),),
                                  caps=caps))),
         Band(tuple(s for s in own if s.name == "p_s15") + (MosSection("p_pair", (
-            Group("pair", (("A", "a_p1"), ("B", "a_p2")), cols=4),
+            _pair(sch, "pair", "a_p1", "a_p2") or Group("pair", (("A", "a_p1"), ("B", "a_p2")), cols=2,
+                                                        matched=False),
         )),)),
         Band((MosSection("p", (
             Group("bias_p", vdd_p, cols=0, matched=False, flow=True),
         ), width=WIDTH),) + tuple(s for s in own if s.name != "p_s15")),
     ))
+
+
+def _pair(sch: Schematic, name: str, a: str, b: str) -> Group | None:
+    """A common-centroid group of stacks a and b (split into single gates, four per row), or
+    None when their unit counts have no common-centroid arrangement."""
+    units = []
+    for n in (a, b):
+        try:
+            sts = stacks_named(sch, n)
+        except TigmoError:
+            return None
+        units.append(sum(st.m * st.s for st in sts))
+    try:
+        arrange({"A": units[0], "B": units[1]}, 4)
+    except TigmoError:
+        return None
+    return Group(name, (("A", a), ("B", b)), cols=4, split=True)
 
 
 def main(args) -> None:
