@@ -383,8 +383,7 @@ def _mos_section(ly: db.Layout, sch: Schematic, sec: MosSection, prefix: str, ra
         for r in rs:
             lo_r[r], hi_r[r] = lo, hi
     # pins and their channels (0 = band bottom, nrows = band top, others inner)
-    pins: list[tuple[int, str, int, int]] = []  # (channel, net, x, y_rel_to_row_origin) + row
-    rowpins = []
+    rowpins = []  # (row, channel, net, x, y relative to the row's origin)
     private = []
     for ri, e, ox in placed:
         cell, mp, letter, inst, gname, dk = e
@@ -623,7 +622,8 @@ def _res_bank(ly: db.Layout, sch: Schematic, bank: ResBank, prefix: str, rails: 
         seen = {c: 0 for c in chains}
         for i, c in enumerate(row):
             if c == FILL:
-                segs.append((dcell, bodies_one(chains), bodies_one(chains), FILL, f"{rg.name}_D{i}", rg.name, x))
+                body = next(iter(chains.values())).body
+                segs.append((dcell, body, body, FILL, f"{rg.name}_D{i}", rg.name, x))
             else:
                 ch = chains[c]
                 k = seen[c]
@@ -692,11 +692,8 @@ def _res_bank(ly: db.Layout, sch: Schematic, bank: ResBank, prefix: str, rails: 
     return _Item(blk, db.Box(0, 0, inner.right + RING_W, inner.top + RING_W), pins)
 
 
-def bodies_one(chains: dict) -> str:
-    return next(iter(chains.values())).body
-
-
 def cell_w(cell: Block) -> float:
+    """A resistor segment cell's width in um (its W parameter, or the poly's for fixed widths)."""
     return dict(cell.devices[0].params).get("W", um(cell.cell.bbox(cell.li("poly")).width()))
 
 
@@ -859,7 +856,6 @@ def build(sch: Schematic, fp: Floorplan, tech: Tech = SKY130) -> Built:
     inner_owner: dict[int, tuple[str, int, bool]] = {}  # inner channel -> (ring net, ring x, last item)
     for bi, items in enumerate(bands):
         x = 0
-        k_inner = 0
         for ii, item in enumerate(items):
             ox = x - item.box.left
             oy = band_y[bi]
@@ -879,7 +875,6 @@ def build(sch: Schematic, fp: Floorplan, tech: Tech = SKY130) -> Built:
                 pins.append(Pin(p.net, ox + p.x, oy + p.y, p.layer, ch))
             x = ox + item.box.right + ITEM_GAP
             x_right = max(x_right, ox + item.box.right)
-            k_inner += len(item.inner)
     # single-pin nets need no wire (a block pin still gets its spine)
     count: dict[str, int] = {}
     for p in pins:
