@@ -20,9 +20,9 @@ ROOT = Path(__file__).resolve().parents[2]
 # (fault, check that must catch it, pytest node id)
 CAMPAIGN = (
     ("cgm_bias: Q15 ratio cut from 4 to 2", "spec check gm_rb (and hand: -41 %)",
-     "tests/test_cgm_bias.py::test_fault_q15_ratio_two_fails_gm_rb"),
+     "tests/test_cgm_bias.py::test_fault_q15_ratio_halved_drops_gm_rb_as_the_hand_analysis"),
     ("cgm_bias: start-up device opened", "spec check t_startup",
-     "tests/test_cgm_bias.py::test_fault_startup_opened_fails_startup"),
+     "tests/test_cgm_bias.py::test_fault_startup_opened_fails_the_startup_row"),
     ("bandgap: R3/R2 +20 %", "spec check drift",
      "tests/test_bandgap.py::test_fault_r3_over_r2_plus_20_percent_fails_drift"),
     ("bandgap: op-amp mirror load at 1/25 area", "Monte Carlo vref (corners pass)",
