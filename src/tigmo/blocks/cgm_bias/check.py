@@ -85,11 +85,16 @@ def _stack_top(text: str, prefix: str) -> str | None:
     return exact[0] if exact else None
 
 
-def nodeset(hints: dict | None) -> str:
-    """A `.nodeset` line from the sizing's predicted node voltages (a guess, never a constraint)."""
+TRACKS_VDD = ("a", "b", "s15", "tail", "s")  # nodes a fixed voltage below vdd
+
+
+def nodeset(hints: dict | None, vdd: float = 1.8) -> str:
+    """A `.nodeset` line from the sizing's predicted node voltages at 1.8 V, the nodes that sit a
+    fixed voltage below vdd moved with it (a Newton starting guess, never a constraint)."""
     if not hints:
         return ""
-    return ".nodeset " + " ".join(f"v(x1.{k})={v:.3f}" for k, v in sorted(hints.items()))
+    return ".nodeset " + " ".join(f"v(x1.{k})={v + (vdd - 1.8 if k in TRACKS_VDD else 0.0):.3f}"
+                                  for k, v in sorted(hints.items()))
 
 
 def hints_from_sizing(outdir: Path = BUILD) -> dict | None:
@@ -99,7 +104,11 @@ def hints_from_sizing(outdir: Path = BUILD) -> dict | None:
     return json.loads(f.read_text())["report"].get("hints")
 
 
-def _decks(text: str, pdk: Pdk, wd: Path, plan: Plan, hints: dict | None = None) -> list[tuple[str, Path, str, str, str]]:
+BENCH_NAMES = ("dc", "loop", "psrr", "startup", "pfloop", "mc")
+
+
+def _decks(text: str, pdk: Pdk, wd: Path, plan: Plan, hints: dict | None = None,
+           benches=BENCH_NAMES) -> list[tuple[str, Path, str, str, str]]:
     """(deck, workdir, job name, bench, corner) for every bench and corner."""
     wd = Path(wd).resolve()  # decks .include the netlists by absolute path
     wd.mkdir(parents=True, exist_ok=True)
@@ -121,12 +130,18 @@ def _decks(text: str, pdk: Pdk, wd: Path, plan: Plan, hints: dict | None = None)
     jobs = []
     for corner, pts in plan.groups.items():
         common = dict(lib=lib, corner=corner, q15=q15, pfet=PFET)
-        jobs.append((render(BENCHES["dc"], dut=dut["plain"], points=pts, sat=sat, nodes=NODES, **common), "dc", corner))
-        lp = [dict(t=t, v=v, tian=tian_control("x1.vna", "x1.vn", "v.x1.vtian", "lp",
-                                               after_reset=f"option temp={t}\nalter vdd dc={v}"))
-              for t, v in pts]
-        jobs.append((render(BENCHES["loop"], dut=dut["amp"], points=lp, probe_f=PROBE_F, **common), "loop", corner))
-        jobs.append((render(BENCHES["psrr"], dut=dut["plain"], points=pts, **common), "psrr", corner))
+        # operating-point benches: one deck per supply, each with its own starting guess (from an
+        # all-zero or a 1.8 V guess Newton found a non-physical solution at 1.62 V and at 1.98 V)
+        for v in sorted({v for _, v in pts}):
+            sub = [(t, vv) for t, vv in pts if vv == v]
+            dv = {k: render(DUT, netlist=f, nodeset=nodeset(hints, v)) for k, f in files.items()}
+            key = f"{corner}@{v:g}"
+            jobs.append((render(BENCHES["dc"], dut=dv["plain"], points=sub, sat=sat, nodes=NODES, **common), "dc", key))
+            lp = [dict(t=t, v=vv, tian=tian_control("x1.vna", "x1.vn", "v.x1.vtian", "lp",
+                                                    after_reset=f"option temp={t}\nalter vdd dc={vv}"))
+                  for t, vv in sub]
+            jobs.append((render(BENCHES["loop"], dut=dv["amp"], points=lp, probe_f=PROBE_F, **common), "loop", key))
+            jobs.append((render(BENCHES["psrr"], dut=dv["plain"], points=sub, **common), "psrr", key))
         su = []
         for t, v in pts:
             for k, tr in enumerate(RAMPS):
@@ -141,7 +156,7 @@ def _decks(text: str, pdk: Pdk, wd: Path, plan: Plan, hints: dict | None = None)
     if plan.mc > 0:
         jobs.append((render(BENCHES["mc"], dut=dut["plain"], lib=lib, n=plan.mc, seed=plan.seed, temp=27.0,
                             vdd=1.8, q15=q15, pfet=PFET), "mc", "mc"))
-    return [(d, wd / b / c, f"cgm_bias_tb-{b}_{c}", b, c) for d, b, c in jobs]
+    return [(d, wd / b / c, f"cgm_bias_tb-{b}_{c}", b, c) for d, b, c in jobs if b in benches]
 
 
 def _points(res: dict, key: str) -> dict:
@@ -156,29 +171,41 @@ def _m(fig, val, corner, t, v, err=None, **tag):
 
 
 def measure(text: str, pdk: Pdk, wd: Path, plan: Plan, progress=None,
-            hints: dict | None = None) -> tuple[list[dict], dict]:
-    """Run every bench on the netlist `text`; return (measurements for tigmo.check, extras).
-    hints: predicted node voltages for the Newton starting guess (sizing.json's report)."""
+            hints: dict | None = None, benches=BENCH_NAMES) -> tuple[list[dict], dict]:
+    """Run the benches (all by default; a subset of BENCH_NAMES for a quick look) on the netlist
+    `text`; return (measurements for tigmo.check, extras). hints: predicted node voltages for
+    the Newton starting guess (sizing.json's report). A bench left out gives no measurements;
+    t_startup needs dc (its stuck-state reference)."""
     t0 = time.monotonic()
-    jobs = _decks(text, pdk, wd, plan, hints)
+    bad = [b for b in benches if b not in BENCH_NAMES]
+    if bad:
+        raise TigmoError(f"unknown bench '{bad[0]}' (known: {', '.join(BENCH_NAMES)})")
+    if "startup" in benches and "dc" not in benches:
+        raise TigmoError("the start-up bench needs the dc bench (its reference currents)")
+    jobs = _decks(text, pdk, wd, plan, hints, benches)
     results = run_many([(d, w, n) for d, w, n, _, _ in jobs], pdk, progress=progress)
     by = {(b, c): r for (_, _, _, b, c), r in zip(jobs, results)}
     meas: list[dict] = []
     extra: dict = {"points": {}, "elapsed_s": None}
     for corner, pts in plan.groups.items():
-        dc, lp, ps, su = (by[(b, corner)] for b in ("dc", "loop", "psrr", "startup"))
+        su = by.get(("startup", corner))
         for t, v in pts:
+            dc, lp, ps = (by.get((b, f"{corner}@{v:g}")) for b in ("dc", "loop", "psrr"))
             ex = extra["points"].setdefault(f"{corner}/{t:g}/{v:g}", {})
             # dc
-            if isinstance(dc, SimError):
+            dcv = {}
+            if dc is None:
+                pass
+            elif isinstance(dc, SimError):
                 meas += [_m("gm_rb", None, corner, t, v, str(dc)), _m("i_bias", None, corner, t, v, str(dc))]
-                dcv = {}
             else:
                 dcv = {k: _points(dc, k).get((t, v)) for k in dc if k != "done"}
                 meas += [_m("gm_rb", dcv.get("gm_rb"), corner, t, v), _m("i_bias", dcv.get("i_bias"), corner, t, v)]
                 ex.update({k: x for k, x in dcv.items() if x is not None})
             # loop
-            if isinstance(lp, SimError):
+            if lp is None:
+                pass
+            elif isinstance(lp, SimError):
                 meas += [_m("pm", None, corner, t, v, str(lp)), _m("pf_gain", None, corner, t, v, str(lp))]
             else:
                 pm, fc = _points(lp, "pm").get((t, v)), _points(lp, "fc").get((t, v))
@@ -187,11 +214,11 @@ def measure(text: str, pdk: Pdk, wd: Path, plan: Plan, progress=None,
                 ex.update(fc=fc, loop_gain_db=_points(lp, "loop_gain_db").get((t, v)),
                           **{f"loop_{q}_{f}": _points(lp, f"loop_{q}_{f}").get((t, v)) for f in PROBE_F for q in ("db", "ph")})
             # psrr, one measurement per output
-            for out in ("ibn", "ibp"):
+            for out in ("ibn", "ibp") if ps is not None else ():
                 val = None if isinstance(ps, SimError) else _points(ps, f"psrr_{out}").get((t, v))
                 meas.append(_m("psrr_1k", val, corner, t, v, str(ps) if isinstance(ps, SimError) else None, tag=out))
             # start-up, one measurement per ramp
-            for k, tr in enumerate(RAMPS):
+            for k, tr in enumerate(RAMPS) if su is not None else ():
                 tag = f"ramp {tr:g} s"
                 if isinstance(su, SimError):
                     meas.append(_m("t_startup", None, corner, t, v, str(su), tag=tag))
@@ -201,7 +228,7 @@ def measure(text: str, pdk: Pdk, wd: Path, plan: Plan, progress=None,
                 meas.append(_m("t_startup", val, corner, t, v, err, tag=tag))
     if ("pfloop", NOMINAL[0]) in by and not isinstance(by[("pfloop", NOMINAL[0])], SimError):
         extra["pf_tian_nominal"] = _points(by[("pfloop", NOMINAL[0])], "pf_tian").get(NOMINAL[1:])
-    if plan.mc > 0:
+    if ("mc", "mc") in by:
         mc = by[("mc", "mc")]
         extra["mc"] = {"n": plan.mc, "seed": plan.seed, "cond": "tt process+mismatch, 27 C, 1.8 V"}
         for fig in ("gm_rb", "i_bias", "pf_gain"):

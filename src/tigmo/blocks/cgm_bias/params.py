@@ -25,14 +25,14 @@ class Targets:
     sigma_gm_rb: float = 0.010  # relative 1-sigma of gm*RB each pair (pMOS Q14/Q15, nMOS Q12/Q13) may cause by mismatch
     veff_n: float = 0.12  # V, Q12/Q13 Veff at 27 C: low, for VDS headroom under Q14's drain at 1.62 V (matching by area)
     veff_ref: float = 0.25  # V, nMOS output reference NR/ON at 27 C: strong enough that a weak self-biased cascode leaves it its VDS
-    tail_ratio: float = 1 / 16  # amplifier tail current / I0
+    tail_ratio: float = 1 / 8  # amplifier tail current / I0 (slew after the start-up kick vs gate area on a)
     gm_id_pair: float = 20.0  # 1/V, amplifier input pair (weak inversion: its VSG sits below Q14's)
     l_pair: float = 1.0  # um, amplifier input pair
     l_casc: float = 1.0  # um, output cascodes
     l_load: float = 2.0  # um, amplifier nMOS mirror load
     vds_margin_n: float = 0.05  # V, VDS of the nMOS output/reference above its Vdsat, 27 and 125 C
     vds_margin_p: float = 0.05  # V, VSD of the pMOS output sources above their Vdsat, 27 and 125 C
-    fc: float = 100e3  # Hz, Miller estimate gm_pair/(2 pi Cc); measured crossover is about 0.7 of it
+    fc: float = 150e3  # Hz, Miller estimate gm_pair/(2 pi Cc); the measured crossover is about 0.6 of it
     rb_w: float = 0.5  # um, RB segment width (0.35 would extract as the fixed-width _0p35 device)
     rb_seg_max: float = 40.0  # um, longest RB segment (layout folds it)
     l_inj: float = 8.0  # um, start-up injector: long enough that VN does not overshoot far (slow recovery)

@@ -1,0 +1,146 @@
+"""The constant-gm bias cell: sizing from the gm/ID tables, the probed netlists, the short spec
+check through the CLI, and the planted faults (each on a copy of the rendered netlist).
+
+Builds only the tt nfet/pfet tables (if missing). About 2-4 minutes on 2 cores, most of it the
+short check's 14 ngspice decks.
+"""
+import json
+import math
+import re
+
+import pytest
+
+from tigmo import TigmoError, hand
+from tigmo.blocks.cgm_bias import check as chk
+from tigmo.blocks.cgm_bias.netlist import instances, netlist, probe
+from tigmo.blocks.cgm_bias.params import Params, Targets
+from tigmo.blocks.cgm_bias.size import BUILD, size
+from tigmo.check import all_passed, check
+from tigmo.cli import main as cli
+from tigmo.pdk import from_env
+from tigmo.spec import load_spec
+
+
+@pytest.fixture(scope="module")
+def pdk():
+    return from_env()
+
+
+@pytest.fixture(scope="module")
+def sized(pdk):
+    from tigmo.gmid.lookup import tables
+    tabs = tables([("nfet", "tt"), ("pfet", "tt")], pdk, progress=None)
+    return size(pdk, tabs)
+
+
+@pytest.fixture(scope="module")
+def short_check():
+    """`python -m tigmo size cgm_bias` then `check cgm_bias --short`; (exit code, check.json)."""
+    assert cli(["size", "cgm_bias"]) == 0
+    code = cli(["check", "cgm_bias", "--short"])
+    return code, json.loads((BUILD / "check.json").read_text())
+
+
+def _nominal(pdk, tmp_path, text, benches, hints):
+    plan = chk.Plan({"tt": [(27.0, 1.8)]}, 0)
+    meas, extra = chk.measure(text, pdk, tmp_path, plan, benches=benches, hints=hints)
+    return meas, extra["points"]["tt/27/1.8"]
+
+
+def test_sizing_comes_from_the_tables(sized):
+    p, rep = sized
+    t = Targets()
+    assert rep["core"]["gm_rb"] == pytest.approx(t.gm_rb, abs=2e-3)
+    assert p.q15.m == 4 and (p.q15.w, p.q15.l) == (p.q14.w, p.q14.l)
+    assert p.q13 == p.q12 and p.op == p.q14
+    assert p.rb.ohms == pytest.approx(rep["core"]["rb"], rel=0.01)
+    assert rep["core"]["area14"] >= rep["core"]["area_needed"]
+    # the pf-path gain from the tables sits where the hand analysis puts it (0.59-0.68, milestone 1)
+    assert 0.55 < rep["core"]["pf"] < 0.7
+
+
+def test_netlist_has_no_ideal_element_and_the_spec_pins(sized):
+    p, _ = sized
+    text = netlist(p)
+    body = text[text.index(".subckt"):text.index(".ends")].splitlines()
+    assert body[0].split()[1:] == ["cgm_bias"] + [pin["name"] for pin in load_spec("cgm_bias").pins]
+    devices = [l for l in body[1:] if l.strip() and not l.startswith("*")]
+    assert devices and all(l.startswith("x") for l in devices), "only kit subcircuits inside the cell"
+    assert len(instances(text, "xq15")) == 4
+    assert Params.from_json(p.to_json()) == p
+
+
+def test_probes_break_the_loops_where_documented(sized):
+    text = netlist(sized[0])
+    amp = probe(text, "amp")
+    assert re.search(r"^xa_p2 vna ", amp, re.M) and re.search(r"^xa_n2 vna ", amp, re.M)
+    assert "vtian vna vn dc 0 ac {tian_v}" in amp
+    q15 = probe(text, "q15")
+    assert all(l.split()[2] == "g15" for l in q15.splitlines() if l.startswith("xq15"))
+    with pytest.raises(TigmoError, match="unknown break point"):
+        probe(text, "nowhere")
+
+
+def test_short_check_prints_every_row_and_its_exit_code(short_check):
+    code, data = short_check
+    spec = load_spec("cgm_bias")
+    rows = data["rows"]
+    measured = {r["figure"] for r in rows}
+    assert measured == {r.id for r in spec.rows} - {"supply"}
+    conds = {(m["cond"]["corner"], m["cond"]["temp"], m["cond"]["vdd"]) for m in data["measurements"]
+             if m["cond"]["corner"] != "mc"}
+    assert conds == set(chk.SHORT)
+    ok = all(r["passed"] for r in rows)
+    assert code == (0 if ok else 1)
+    for fig in ("gm_rb", "i_bias", "pm", "pf_gain"):
+        assert next(r for r in rows if r["figure"] == fig)["passed"], fig
+    mc = [m for m in data["measurements"] if m["cond"]["corner"] == "mc" and m["figure"] == "gm_rb"]
+    assert len(mc) == 2 and all(0.9 < m["value"] < 1.1 for m in mc)
+    assert (BUILD / "mc_gm_rb.png").is_file()
+
+
+@pytest.mark.xfail(strict=True, reason="psrr_1k at ss/125C/1.62V is about 32 dB (< 40 dB): the "
+                   "1.62 V headroom under pfet_01v8's 1.0-1.1 V threshold, see docs/cgm_bias.md")
+def test_short_check_passes(short_check):
+    code, data = short_check
+    assert code == 0, [r["figure"] for r in data["rows"] if not r["passed"]]
+
+
+def test_fault_q15_ratio_halved_drops_gm_rb_as_the_hand_analysis(pdk, sized, tmp_path):
+    """Q15 cut from four columns to two: gm*RB falls by about the square-law 41 % (hand.gm_rb(2))."""
+    p, rep = sized
+    text = netlist(p)
+    base, _ = _nominal(pdk, tmp_path / "base", text, ("dc",), rep["hints"])
+    cut = "\n".join(l for l in text.splitlines() if not re.match(r"xq15_[34]\b", l)) + "\n"
+    assert len(instances(cut, "xq15")) == 2
+    meas, _ = _nominal(pdk, tmp_path / "fault", cut, ("dc",), rep["hints"])
+    g0 = next(m["value"] for m in base if m["figure"] == "gm_rb")
+    g = next(m["value"] for m in meas if m["figure"] == "gm_rb")
+    drop, hand_drop = g / g0 - 1, hand.gm_rb(2) / hand.gm_rb(4) - 1
+    assert hand_drop == pytest.approx(-0.414, abs=0.001)
+    assert drop == pytest.approx(hand_drop, abs=0.06)
+    row = next(r for r in check(load_spec("cgm_bias"), meas) if r.figure == "gm_rb")
+    assert not row.passed
+
+
+def test_fault_startup_opened_fails_the_startup_row(pdk, sized, tmp_path):
+    """The injector QS opened (its drain on a floating net): no current after either ramp."""
+    p, rep = sized
+    text = re.sub(r"^xqs (\S+) ", "xqs qs_open ", netlist(p), flags=re.M)
+    assert "xqs qs_open " in text
+    meas, _ = _nominal(pdk, tmp_path, text, ("dc", "startup"), rep["hints"])
+    su = [m for m in meas if m["figure"] == "t_startup"]
+    assert len(su) == 2
+    row = next(r for r in check(load_spec("cgm_bias"), su) if r.figure == "t_startup")
+    assert not row.passed
+    assert any("stuck" in e for e in row.errors)
+
+
+def test_failed_simulation_is_a_failed_row_with_its_reason(pdk, sized, tmp_path):
+    text = netlist(sized[0]).replace("sky130_fd_pr__res_xhigh_po", "no_such_resistor")
+    meas, _ = _nominal(pdk, tmp_path, text, ("dc",), None)
+    rows = check(load_spec("cgm_bias"), meas)
+    assert rows and all(not r.passed for r in rows)
+    assert all(any("cgm_bias_tb-dc_tt" in e for e in r.errors) for r in rows)
+    assert not all_passed(load_spec("cgm_bias"), rows)
+    assert all(math.isnan(m["value"]) for m in meas)
