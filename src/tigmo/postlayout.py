@@ -18,6 +18,7 @@ build/<block>/layout/check_layout.json.
 from __future__ import annotations
 
 import importlib
+import inspect
 import json
 import math
 import re
@@ -327,10 +328,13 @@ def run(block: str, args, sign_off: bool = True) -> dict:
           f"{stats['resistors']} wiring resistors on {len(stats['rc_nets'])} nets, {dummies} dummies, "
           f"in {stats['runtime_s']} s", file=sys.stderr, flush=True)
     wd = paths["dir"] / "sim"
+    kw = {}  # the block's Newton starting hints, if it has them: both views get the same
+    if "hints" in inspect.signature(chk.measure).parameters and hasattr(chk, "hints_from_sizing"):
+        kw["hints"] = chk.hints_from_sizing()
     print(f"{block}: benches on the extracted netlist ...", file=sys.stderr, flush=True)
-    meas_l, extra_l = chk.measure(text, pdk, wd / "layout", plan, progress=chk._progress)
+    meas_l, extra_l = chk.measure(text, pdk, wd / "layout", plan, progress=chk._progress, **kw)
     print(f"{block}: the same benches on the schematic ...", file=sys.stderr, flush=True)
-    meas_s, extra_s = chk.measure(sch_text, pdk, wd / "schematic", plan, progress=chk._progress)
+    meas_s, extra_s = chk.measure(sch_text, pdk, wd / "schematic", plan, progress=chk._progress, **kw)
     meas = [dict(m, view="schematic") for m in meas_s] + [dict(m, view="layout") for m in meas_l]
     rows = check(spec, meas)
     print(format_check(spec, rows))
