@@ -28,6 +28,13 @@ size: setup tools
 mc300: size
 	$(PY) -m tigmo check --mc 300
 
+# The constant-gm cell's 300-sample Monte Carlo (process + mismatch, fixed seed) with the short
+# corner set: statistics and histograms in build/cgm_bias/ (mc_gm_rb.png, ...).
+.PHONY: mc300-cgm_bias
+mc300-cgm_bias: setup tools
+	$(PY) -m tigmo size cgm_bias
+	$(PY) -m tigmo check cgm_bias --short --mc 300
+
 $(VENV)/.stamp: pyproject.toml
 	@command -v $(PY311) >/dev/null || { echo "error: $(PY311) not found (Python 3.11 required)"; exit 1; }
 	@test -x $(PY) || $(PY311) -m venv $(VENV)

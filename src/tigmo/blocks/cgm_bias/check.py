@@ -9,7 +9,8 @@ process per (bench, corner), all in parallel. Measurements carry the spec row id
   gm_rb      cgm_bias_tb-dc: gm(Q14) * RB as drawn (V/I across it), every point
   t_startup  cgm_bias_tb-startup: 0 V ramps of 1 us and 1 ms, uic; from vdd = 1.62 V until both
              output currents stay within 1 % of their values at the end of a 100 us window;
-             a final current differing from the dc bench's by > 1 % (stuck or still moving) fails
+             a final current differing from the dc bench's by > 1 % (stuck or still moving) fails;
+             cgm_bias_tb-hold: the zero-current state set up at full supply (.ic) must be left too
   psrr_1k    cgm_bias_tb-psrr: -20 log10 |(dI/I)/(dVdd/Vdd)| at 1 kHz, ibn and ibp
   pm         cgm_bias_tb-loop: Tian probe at the amplifier output, 180 + phase at |T| = 1
   pf_gain    cgm_bias_tb-loop: gm15 / ((1 + gm15 RB) gm14) from the operating point
@@ -104,7 +105,7 @@ def hints_from_sizing(outdir: Path = BUILD) -> dict | None:
     return json.loads(f.read_text())["report"].get("hints")
 
 
-BENCH_NAMES = ("dc", "loop", "psrr", "startup", "pfloop", "mc")
+BENCH_NAMES = ("dc", "loop", "psrr", "startup", "hold", "pfloop", "mc")
 
 
 def _decks(text: str, pdk: Pdk, wd: Path, plan: Plan, hints: dict | None = None,
@@ -149,6 +150,8 @@ def _decks(text: str, pdk: Pdk, wd: Path, plan: Plan, hints: dict | None = None,
                 su.append(dict(t=t, v=v, k=k, tr=f"{tr:g}", tstop=f"{tstop:g}", step=f"{min(tr, 1e-6) / 20:g}",
                                tmax=f"{min(tr / 50, 0.2e-6) if tr < 1e-4 else 0.5e-6:g}"))
         jobs.append((render(BENCHES["startup"], dut=dut["plain"], points=su, window=WINDOW, **common), "startup", corner))
+        hold = [dict(t=t, v=v, k=len(RAMPS), tstop=f"{WINDOW:g}", step="5e-08", tmax="2e-07") for t, v in pts]
+        jobs.append((render(BENCHES["hold"], dut=dut["plain"], points=hold, **common), "hold", corner))
     if NOMINAL[0] in plan.groups or not plan.groups:
         pf = [dict(t=NOMINAL[1], v=NOMINAL[2], tian=tian_control(
             "x1.a", "x1.g15", "v.x1.vtian", "pf", after_reset=f"option temp={NOMINAL[1]}\nalter vdd dc={NOMINAL[2]}"))]
@@ -180,7 +183,7 @@ def measure(text: str, pdk: Pdk, wd: Path, plan: Plan, progress=None,
     bad = [b for b in benches if b not in BENCH_NAMES]
     if bad:
         raise TigmoError(f"unknown bench '{bad[0]}' (known: {', '.join(BENCH_NAMES)})")
-    if "startup" in benches and "dc" not in benches:
+    if ("startup" in benches or "hold" in benches) and "dc" not in benches:
         raise TigmoError("the start-up bench needs the dc bench (its reference currents)")
     jobs = _decks(text, pdk, wd, plan, hints, benches)
     results = run_many([(d, w, n) for d, w, n, _, _ in jobs], pdk, progress=progress)
@@ -188,7 +191,7 @@ def measure(text: str, pdk: Pdk, wd: Path, plan: Plan, progress=None,
     meas: list[dict] = []
     extra: dict = {"points": {}, "elapsed_s": None}
     for corner, pts in plan.groups.items():
-        su = by.get(("startup", corner))
+        su, ho = by.get(("startup", corner)), by.get(("hold", corner))
         for t, v in pts:
             dc, lp, ps = (by.get((b, f"{corner}@{v:g}")) for b in ("dc", "loop", "psrr"))
             ex = extra["points"].setdefault(f"{corner}/{t:g}/{v:g}", {})
@@ -226,6 +229,14 @@ def measure(text: str, pdk: Pdk, wd: Path, plan: Plan, progress=None,
                 val, err = _startup(su, k, t, v, tr, dcv)
                 ex[f"t_startup_{tr:g}"] = val
                 meas.append(_m("t_startup", val, corner, t, v, err, tag=tag))
+            if ho is not None:
+                tag = "zero state held"
+                if isinstance(ho, SimError):
+                    meas.append(_m("t_startup", None, corner, t, v, str(ho), tag=tag))
+                else:
+                    val, err = _startup(ho, len(RAMPS), t, v, 0.0, dcv, what=tag)
+                    ex["t_startup_hold"] = val
+                    meas.append(_m("t_startup", val, corner, t, v, err, tag=tag))
     if ("pfloop", NOMINAL[0]) in by and not isinstance(by[("pfloop", NOMINAL[0])], SimError):
         extra["pf_tian_nominal"] = _points(by[("pfloop", NOMINAL[0])], "pf_tian").get(NOMINAL[1:])
     if ("mc", "mc") in by:
@@ -250,19 +261,22 @@ def measure(text: str, pdk: Pdk, wd: Path, plan: Plan, progress=None,
     return meas, extra
 
 
-def _startup(res: dict, k: int, t: float, v: float, tr: float, dcv: dict) -> tuple[float | None, str | None]:
-    """t_startup of one ramp from the deck's crossing times, or None and the reason."""
+def _startup(res: dict, k: int, t: float, v: float, tr: float, dcv: dict,
+             what: str | None = None) -> tuple[float | None, str | None]:
+    """t_startup of one ramp (or the held zero state, tr = 0) from the deck's crossing times,
+    or None and the reason."""
+    what = what or f"ramp {tr:g} s"
     tn, tp = _points(res, f"su_tn_{k}").get((t, v)), _points(res, f"su_tp_{k}").get((t, v))
     fin = {"ibn": _points(res, f"su_in_{k}").get((t, v)), "ibp": _points(res, f"su_ip_{k}").get((t, v))}
     for out, f in fin.items():
         ref = dcv.get(out)
         if f is None or ref is None:
-            return None, f"ramp {tr:g} s: no final {out} (dc reference {ref})"
+            return None, f"{what}: no final {out} (dc reference {ref})"
         if not ref > 0 or abs(f / ref - 1) > STUCK_TOL:
-            return None, (f"ramp {tr:g} s: {out} = {f * 1e9:.3g} nA at the end of the window, dc bench "
+            return None, (f"{what}: {out} = {f * 1e9:.3g} nA at the end of the window, dc bench "
                           f"{ref * 1e9:.3g} nA: stuck or not settled")
     if tn is None or tp is None or tn < 0 or tp < 0:
-        return None, f"ramp {tr:g} s: output never within 1 %"
+        return None, f"{what}: output never within 1 %"
     t162 = tr * 1.62 / v
     return max(max(tn, tp) - t162, 0.0), None
 
