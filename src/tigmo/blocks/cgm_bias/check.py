@@ -150,8 +150,10 @@ def _decks(text: str, pdk: Pdk, wd: Path, plan: Plan, hints: dict | None = None,
                 su.append(dict(t=t, v=v, k=k, tr=f"{tr:g}", tstop=f"{tstop:g}", step=f"{min(tr, 1e-6) / 20:g}",
                                tmax=f"{min(tr / 50, 0.2e-6) if tr < 1e-4 else 0.5e-6:g}"))
         jobs.append((render(BENCHES["startup"], dut=dut["plain"], points=su, window=WINDOW, **common), "startup", corner))
-        hold = [dict(t=t, v=v, k=len(RAMPS), tstop=f"{WINDOW:g}", step="5e-08", tmax="2e-07") for t, v in pts]
-        jobs.append((render(BENCHES["hold"], dut=dut["plain"], points=hold, **common), "hold", corner))
+        for v in sorted({v for _, v in pts}):
+            hold = [dict(t=t, v=vv, k=len(RAMPS), tstop=f"{WINDOW:g}", step="5e-08", tmax="2e-07")
+                    for t, vv in pts if vv == v]
+            jobs.append((render(BENCHES["hold"], dut=dut["plain"], points=hold, vdd=v, **common), "hold", f"{corner}@{v:g}"))
     if NOMINAL[0] in plan.groups or not plan.groups:
         pf = [dict(t=NOMINAL[1], v=NOMINAL[2], tian=tian_control(
             "x1.a", "x1.g15", "v.x1.vtian", "pf", after_reset=f"option temp={NOMINAL[1]}\nalter vdd dc={NOMINAL[2]}"))]
@@ -191,8 +193,9 @@ def measure(text: str, pdk: Pdk, wd: Path, plan: Plan, progress=None,
     meas: list[dict] = []
     extra: dict = {"points": {}, "elapsed_s": None}
     for corner, pts in plan.groups.items():
-        su, ho = by.get(("startup", corner)), by.get(("hold", corner))
+        su = by.get(("startup", corner))
         for t, v in pts:
+            ho = by.get(("hold", f"{corner}@{v:g}"))
             dc, lp, ps = (by.get((b, f"{corner}@{v:g}")) for b in ("dc", "loop", "psrr"))
             ex = extra["points"].setdefault(f"{corner}/{t:g}/{v:g}", {})
             # dc

@@ -104,9 +104,9 @@ class Params:
     opc: Mos  # pMOS output cascode, gate a (self-biased), n-well on its source
     nr: Mos  # nMOS output reference (gate nref) and output source ON
     nrc: Mos  # nMOS cascode of the reference and the output, gate nref (self-biased)
-    q8: Mos  # nMOS start-up senses Q8 (gate b, s to vn) and Q8A (gate a, s to b): on only in a wrong state
+    q8: Mos  # nMOS start-up senses Q8 (gate b, s to vn), Q8A (gate a, s to b), Q8C (gate a, s to vn): on only in a wrong state
     q9: Mos  # pMOS, gate a: pulls s high once the loop runs
-    qs: Mos  # pMOS injector, gate s: pushes current into vn from the zero-current state
+    qs: Mos  # pMOS injectors, gate s: QS pushes current into vn, QSA pulls a down (n-well on a)
     models: dict  # role -> kit device name (documentation)
 
     def to_json(self) -> str:

@@ -3,14 +3,12 @@
 * the amplifier at 0 V); the start-up must leave it. The time until both outputs stay within 1 %
 * of their end-of-window values is reported like a ramp's start-up time.
 .lib {{ lib }} {{ corner }}
-.param vfin=1.8
 .option reltol=1e-4 abstol=1e-14 method=gear
 {{ dut }}
-Vdd vdd 0 {vfin}
-.ic v(x1.a)={vfin} v(x1.b)={vfin} v(x1.s15)={vfin} v(x1.tail)={vfin} v(x1.s)={vfin} v(x1.po)={vfin} v(x1.pn)={vfin} v(x1.vn)=0 v(x1.d1)=0 v(x1.nref)=0 v(x1.nr)=0 v(x1.no)=0
+Vdd vdd 0 {{ vdd }}
+.ic v(x1.a)={{ vdd }} v(x1.b)={{ vdd }} v(x1.s15)={{ vdd }} v(x1.tail)={{ vdd }} v(x1.s)={{ vdd }} v(x1.po)={{ vdd }} v(x1.pn)={{ vdd }} v(x1.vn)=0 v(x1.d1)=0 v(x1.nref)=0 v(x1.nr)=0 v(x1.no)=0
 .control
 {%- for pt in points %}
-alterparam vfin={{ pt.v }}
 reset
 option temp={{ pt.t }}
 tran {{ pt.step }} {{ pt.tstop }} 0 {{ pt.tmax }} uic
