@@ -59,6 +59,17 @@ average 4-13 during the runs):
 - devices are m fingers of one grid width (`w=<wf> m=<m>`): sky130's W bins make a 4 um finger
   carry 12.3 % more than four 1 um fingers (ss, L = 1 um).
 
+## Block status (measured; details, conditions and plots in docs/)
+- `bandgap` (docs/bandgap.md): full check over tt/ss/ff/sf/fs x -40/27/125 C x 1.62/1.8/1.98 V
+  with 300 Monte Carlo runs (seed 20261216) passes every frozen row. Worst: Vref mean - 3 sigma
+  1.21755 V (tt 27 C 1.8 V, margin 14.8 mV), drift 30.5 ppm/C (ss, 1.62 V), supply current
+  3.54 uA (ff 125 C 1.98 V), start-up 30.2 us (ss 125 C 1.62 V), PSRR at 1 kHz 49.7 dB
+  (fs 125 C 1.62 V), phase margin 63.7 deg. Layout DRC/LVS clean (docs/bandgap.md, Layout).
+- `cgm_bias` (docs/cgm_bias.md): NOT signed off. At the short corners gm*RB, current, PM and
+  the positive-feedback gain pass, but PSRR at 1 kHz (32.4 dB at ss 125 C 1.62 V) and start-up
+  (zero state held at ff -40 C) fail; the test marks the short check as an expected failure
+  (strict, so a pass is noticed). Layout DRC/LVS clean at 12,405 um2 (goal 5,000).
+
 ## Measured figures
 Only figures measured on this machine, with their corner, temperature and supply, appear here
 and in `docs/`. See `docs/milestone1.md` for the hand analysis and the device operating points
