@@ -9,8 +9,9 @@ Floorplan, bottom to top:
   band 0  n-MOS: A1's low-Vt input pair (common centroid), A2's pair, the start-up mirror
           (MSD : MS3, poured into rows)
   band 1  n-MOS bias mirror (MA1T : MNB : MS2 in common centroid, MA2T beside), the 1:8 PNP
-          array with its dummy border, CC2
-  band 2  resistor bank: R1 / R3 / R2 in one common-centroid row, RR, RB; CC1 over the bodies
+          array with its dummy border
+  band 2  resistor bank: R1 / R3 / R2 in one common-centroid row, RR, RB; CC1 over the core
+          row's bodies, CC2 over RR's and RB's
   band 3  p-MOS (one n-well, vdd): MP1 : MPB mirror, A1's split-stack load, A2's load, MR : MO,
           the start-up MS1 stack (poured into rows)
 """
@@ -30,14 +31,14 @@ WIDTH_P = 115.0  # um of row the start-up MS1 stack is poured into
 
 
 def floorplan(sch: Schematic) -> Floorplan:
-    """The bandgap's floorplan; the resistor pitch under CC1 follows from the sized cap."""
-    cc1 = sch.caps["CC1"]
+    """The bandgap's floorplan; the resistor pitches under CC1 and CC2 follow from the sized caps."""
+    cc1, cc2 = sch.caps["CC1"], sch.caps["CC2"]
     main = sum(sch.chains[n].n for n in ("R1", "R3", "R2")) + 2  # with the two dummies
-    rr = sch.chains["RR"]
-    rr_span = (rr.n + 2) * max(0.8, math.ceil((rr.w + 0.21) * 100) / 100) + 1.5
-    # the cap (plus plate, margins and the 1.5 um clearance to RB's short heads) over R*/RR
-    pitch = max(0.0, (cc1.w + 0.4 + 0.6 + 4.5 - rr_span) / main)
-    pitch = math.ceil(pitch * 100) / 100
+    side = sch.chains["RR"].n + sch.chains["RB"].n + 4
+    # each cap (plus its plate, the margins and the clearance to the next group's heads) spans
+    # the segments under it: CC1 the core row, CC2 the RR and RB rows
+    pitch = math.ceil((cc1.w + 0.4 + 0.6 + 1.5) / main * 100) / 100
+    pitch_side = math.ceil((cc2.w + 0.4 + 1.5 + 1.5 - 2.0) / side * 100) / 100
     return Floorplan(BLOCK, (
         Band((MosSection("n_amp", (
             Group("a1_pair", (("A", "MA1P"), ("B", "MA1N")), cols=4),
@@ -47,12 +48,12 @@ def floorplan(sch: Schematic) -> Floorplan:
         Band((MosSection("n_bias", (
             Group("tails", (("A", "MA1T"), ("B", "MNB"), ("C", "MS2")), cols=5),
             Group("a2_tail", (("A", "MA2T"),), cols=1, matched=False, beside=True),
-        )), PnpItem("pnp"), CapItem("CC2"))),
+        )), PnpItem("pnp"))),
         Band((ResBank("rbank", (
             ResGroup("core", (("A", "R1"), ("B", "R3"), ("C", "R2")), pitch=pitch),
-            ResGroup("rr", (("A", "RR"),), matched=False),
-            ResGroup("rb", (("A", "RB"),), matched=False),
-        ), caps=("CC1",)),)),
+            ResGroup("rr", (("A", "RR"),), matched=False, pitch=pitch_side),
+            ResGroup("rb", (("A", "RB"),), matched=False, pitch=pitch_side),
+        ), caps=("CC1", "CC2")),)),
         Band((MosSection("p", (
             Group("mirror", (("A", "MP1"), ("B", "MPB")), cols=5),
             Group("a1_load", (("A", "MA1LD"), ("B", "MA1LO")), cols=6),

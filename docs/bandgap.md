@@ -260,62 +260,65 @@ the schematic and on the extracted netlist side by side. Figures below: sizing o
 
 Floorplan, bottom to top: n-MOS section (A1's low-Vt pair MA1P/MA1N 8+8 in a 4 x 4 common
 centroid, A2's pair, the start-up mirror MSD/MS3 poured into rows); the tail mirror MA1T : MNB :
-MS2 (8 : 1 : 4, common centroid, MNB in the centre; MA2T beside it), the 1:8 PNP array with its
-16 dummies, CC2; the resistor bank (R1 / R3 / R2 in one common-centroid row of 19 + 2 dummy
-segments, RR and RB with dummies, CC1 over the bodies with a met1 substrate shield between);
-the p-MOS n-well (MP1 : MPB 14 : 1 in a 3 x 5 common centroid with MPB in the centre, A1's
-load split into single gates 6 + 6 in common centroid, MA2LD/MA2LO and MR/MO each ABBA, the
-seven-gate MS1 stack). Edge dummies on every row, guard ring round every section.
+MS2 (8 : 1 : 4, common centroid, MNB in the centre; MA2T beside it) and the 1:8 PNP array with
+its 16 dummies; the resistor bank (R1 / R3 / R2 in one common-centroid row of 19 + 2 dummy
+segments, RR and RB with dummies; CC1 over the core row's bodies, CC2 over RR's and RB's, a met1
+substrate shield between the bodies and the caps); the p-MOS n-well (MP1 : MPB 14 : 1 in a
+3 x 5 common centroid with MPB in the centre, A1's load split into single gates 6 + 6 in common
+centroid, MA2LD/MA2LO and MR/MO each ABBA, the seven-gate MS1 stack). Edge dummies on every row,
+a guard ring round every section.
 
-Sign-off: KLayout sky130A_mr.drc 0 items, Magic drc(full) 0 errors, LVS "Circuits match uniquely"
-(38 devices after netgen's parallel/series merging, 19 nets, pins vdd vss vref iref matched,
-no property errors), rings and symmetry pass. Bounding box (-11.85, -0.50) - (133.80, 291.27) um,
-145.6 x 291.8 um = 42 490 um2 against the 20 000 um2 goal: CC1 alone is 95 x 95 um (9 090 um2;
-it sits over the resistor bank, which its 117 um segments make 125 um tall), and the 20 um
-gates of MP1, A1's pair and loads and MS1 fill five rows of about 115 um; docs/layout.md lists
-the flow's own overheads.
+Sign-off: KLayout sky130A_mr.drc 0 items, Magic drc(full) 0 errors, LVS "Circuits match
+uniquely" (38 devices after netgen's parallel/series merging, 19 nets, pins vdd vss vref iref
+matched, no property errors), rings and symmetry pass. Bounding box (-11.85, -0.50) -
+(127.06, 290.75) um, 138.9 x 291.3 um = 40 460 um2 against the 20 000 um2 goal: CC1 alone is
+95 x 95 um (9 090 um2; it sits over the resistor bank, which its 117 um segments make 125 um
+tall), and the 20 um gates of MP1, A1's pair and loads and MS1 fill five rows of about 115 um;
+docs/layout.md lists the flow's own overheads.
 
-Extraction: 679 capacitors (3.80 pF in all: 1.16 pF between vdd and vss, the n-wells and
-CC1's bottom plate over the shield; 0.87 pF between pb and vdd, beside CC1's 18 pF), 402 wiring resistors on the 31 resistor/emitter nets (one negative capacitor of
-Magic's dropped), 66 dummies. Plan: tt 27 C 1.8 V, ss 125 C 1.62 V, ff -40 C 1.98 V, 30-run
-Monte Carlo (seed 20261216), 3 min 21 s on two cores for both views.
+Extraction: 654 capacitors (3.80 pF in all: 1.16 pF between vdd and vss, the n-wells and CC1's
+bottom plate over the shield; 0.87 pF between pb and vdd, beside CC1's 18 pF), 402 wiring
+resistors on the 31 resistor/emitter nets (one negative capacitor of Magic's dropped), 66
+dummies. Plan: tt 27 C 1.8 V, ss 125 C 1.62 V, ff -40 C 1.98 V, 30-run Monte Carlo (seed
+20261216); 3 min 7 s on two cores for both views.
 
 | figure | schematic typ | schematic worst | layout typ | layout worst | pass (layout) |
 |---|---|---|---|---|---|
-| vref | 1.23878 V | 1.21988 V (MC mean-3s) | 1.23843 V | 1.25523 V (MC mean+3s) | PASS |
-| drift | - | 30.47 ppm/C (ss, 1.62 V) | - | 28.03 ppm/C (ss, 1.62 V) | PASS |
+| vref | 1.23878 V | 1.21988 V (MC mean-3s) | 1.23847 V | 1.26013 V (MC mean+3s) | PASS |
+| drift | - | 30.47 ppm/C (ss, 1.62 V) | - | 27.93 ppm/C (ss, 1.62 V) | PASS |
 | i_bandgap | - | 3.542 uA (ff 125 C 1.98 V) | - | 3.543 uA | PASS |
-| t_startup | 22.3 us | 30.2 us (ss 125 C 1.62 V) | 27.2 us | 37.0 us | PASS |
-| psrr_1k | 63.2 dB | 53.3 dB (ss 125 C 1.62 V) | 58.4 dB | 50.2 dB | PASS |
-| pm | 66.5 deg | 65.1 deg (ss 125 C 1.62 V, A2) | 64.7 deg | 59.7 deg (A2) | PASS |
+| t_startup | 22.3 us | 30.2 us (ss 125 C 1.62 V) | 27.3 us | 36.4 us | PASS |
+| psrr_1k | 63.2 dB | 53.3 dB (ss 125 C 1.62 V) | 58.0 dB | 50.1 dB | PASS |
+| pm | 66.5 deg | 65.1 deg (ss 125 C 1.62 V, A2) | 64.8 deg | 59.9 deg (A2) | PASS |
 
 Figures that moved by more than 2 % (2 dB, 5 deg), each traced by removing one kind of
 parasitic from the extracted netlist and re-running that bench (tt 27 C 1.8 V unless noted):
-* t_startup +22 % (22.3 -> 27.2 us; worst 30.2 -> 37.0 us): wiring capacitance. Without any
+* t_startup +22 % (22.3 -> 27.3 us; worst 30.2 -> 36.4 us): wiring capacitance. Without any
   extracted capacitor the layout starts in 22.5 us; without the 136 fF on the start-up node s
-  alone (the gates of the 33 MS3 units and the MS1 stack's drain, spread over two rows) in 24.5 us.
-  Still 13 us inside the 50 us limit.
-* psrr_1k -4.8 dB typ (63.2 -> 58.4 dB), -3.1 dB worst (53.3 -> 50.2 dB): capacitance at A1's
+  alone (the gates of the 33 MS3 units and the MS1 stack's drain, spread over two rows) in
+  26.2 us; the rest is spread over the core's nodes. Still 13.6 us inside the 50 us limit.
+* psrr_1k -5.1 dB typ (63.2 -> 58.0 dB), -3.2 dB worst (53.3 -> 50.1 dB): capacitance at A1's
   inputs. Without extracted capacitors 62.6 dB; the rejection at 1 kHz hangs on how equal the
   paths from the vdd-following nodes (pb, da1) into e1 and x are: e1 sees 34.9 fF from pb and
   9.1 fF from da1, x 33.7 fF from da1 and 8.4 fF from pb (each input's own drain strips and gate
-  routing beside them). Removing e1's extracted capacitors gives 61.7 dB, vref's 61.8 dB, pb's
-  62.1 dB (removing x's or da1's alone makes it worse, 54.5 and 52.9 dB: the terms partly
-  cancel). The shield under CC1 was checked and is not the path (60.8 vs 60.7 dB without it
-  on an earlier sizing). 10 dB of margin remain at the worst point.
-* pm worst -5.3 deg (A2's loop, 65.1 -> 59.7 deg at ss 125 C 1.62 V; at tt 66.2 -> 60.8 deg):
-  A2's mirror node da2 (75 fF of wiring on a sub-uA diode MA2LD) lowers its non-dominant pole;
-  without da2's extracted capacitors the tt margin is 65.2 deg, without r's 63.3 deg. A1's loop
-  moves 1.8 deg at most.
-* drift worst -8 % (30.47 -> 28.03 ppm/C at ss, 1.62 V): junction leakage at 125 C. The
+  routing beside them). Removing e1's extracted capacitors gives 61.3 dB, vref's 61.4 dB, pb's
+  62.3 dB (removing x's or da1's alone makes it worse, 54.2 and 52.7 dB: the terms partly
+  cancel). The shield under the caps was checked and is not the path (60.8 dB with it, 60.7
+  without, on an earlier floorplan). 10 dB of margin remain at the worst point.
+* pm worst -5.2 deg (A2's loop, 65.1 -> 59.9 deg at ss 125 C 1.62 V; at tt 66.2 -> 61.0 deg):
+  A2's mirror node da2 (76 fF of wiring on a sub-uA diode MA2LD) lowers its non-dominant pole;
+  without da2's extracted capacitors the tt margin is 65.3 deg, without r's (282 fF, CC2's bottom
+  plate included) 63.3 deg. A1's loop moves 1.7 deg at most.
+* drift worst -8 % (30.47 -> 27.93 ppm/C at ss, 1.62 V): junction leakage at 125 C. The
   extracted transistors carry their drain/source areas and perimeters (ad, as, pd, ps), the
   schematic none; with those four parameters stripped from the extracted netlist the drift is
-  30.42 ppm/C again. Vref at 125 C moves by +0.6 mV.
-* vref worst 1.21988 -> 1.25523 V (2.9 %): the 30-run Monte Carlo, not the layout. The worst
+  30.82 ppm/C. Vref at 125 C moves by +0.6 mV.
+* vref worst 1.21988 -> 1.26013 V (3.3 %): the 30-run Monte Carlo, not the layout. The worst
   bound changes side (schematic mean - 3 sigma, layout mean + 3 sigma) because the layout's
   units are separate devices, each with its own mismatch draw, where the schematic has one line
-  with m = 14 (the same statistics, another random sequence). Re-run with 200 samples (tt,
-  `--corners tt --mc 200`): schematic mean 1.23883 V, sigma 7.14 mV, worst 1.21740 V; layout
-  1.23989 V, 5.96 mV, worst 1.22201 V: 0.4 % apart, both inside +/- 3 %. A1's offset sigma
-  0.53 mV (schematic) and 0.43 mV (layout) over the same 200 samples. The typical Vref moves by
-  -0.35 mV (0.03 %), which bounds the DC effect of the wiring resistance and the leakage at 27 C.
+  with m = 14: the same statistics, another random sequence, and the sequence follows the
+  netlist's order (two floorplans of the same devices gave sigma 4.78 and 6.51 mV). With 200
+  samples (tt, `--corners tt --mc 200`, the floorplan before CC2 moved): schematic mean
+  1.23883 V, sigma 7.14 mV, worst 1.21740 V; layout 1.23989 V, 5.96 mV, worst 1.22201 V: 0.4 %
+  apart, both inside +/- 3 %. The typical Vref moves by -0.31 mV (0.03 %), which bounds the DC
+  effect of the wiring resistance and the leakage at 27 C.

@@ -107,19 +107,20 @@ sized schematic with two declared additions (`assemble.lvs_reference`): the layo
 under the kit's fixed-width name (`res_xhigh_po_0p35 l=`), which the kit defines as exactly
 `res_xhigh_po w=0.35` (combined/rescap models; ngspice loads them too).
 
-Results on the sizings of 16 Dec 03:00 (2 cores, `taskset -c 0,1`): both blocks 0 KLayout DRC items,
+Results on the sizings of 16 Dec 03:06 (bandgap) and 03:27 (cgm_bias), 2 cores (`taskset -c 0,1`):
+both blocks 0 KLayout DRC items,
 0 Magic `drc(full)` errors, LVS "Circuits match uniquely" with no property errors and the pins
 matched, rings and symmetry pass.
 
 | block | bounding box (um) | area | goal | sign-off time |
 |---|---|---|---|---|
-| bandgap | (-11.85, -0.50) - (133.80, 291.27): 145.6 x 291.8 | 42 490 um2 | 20 000 um2 | 30 s |
-| cgm_bias | (-10.25, -0.50) - (121.78, 104.53): 132.0 x 105.0 | 13 870 um2 | 5 000 um2 | 15 s |
+| bandgap | (-11.85, -0.50) - (127.06, 290.75): 138.9 x 291.3 | 40 460 um2 | 20 000 um2 | 30 s |
+| cgm_bias | (-8.65, -0.50) - (136.58, 84.93): 145.2 x 85.4 | 12 405 um2 | 5 000 um2 | 15 s |
 
 Neither meets its area goal. The bandgap carries CC1 = 18 pF: 95 x 95 um of MIM (9 090 um2,
 placed over the resistor bank, which it covers with a met1 shield), R1/R3 segments of 117 um
 (the bank is 125 um tall), 1 120 um2 of MP1 gate and 1 250 um2 of A1's pair. The bias cell has
-62 gates of L = 20 um (1 260 um of gate length in 0.5-1.5 um widths). Beyond the devices the
+33 gates of L = 20 um (660 um of gate length at 0.5-0.7 um width) and 32 cascode fingers. Beyond the devices the
 flow costs: a channel per row (tracks plus 0.95 um of clearance), a tap stripe every other row,
 about 11 um of spine columns on the left and 5 um of rails on the right. Both would shrink
 with caps over the MOS rows (needs met3-free routing under them) and with a router that does
@@ -145,5 +146,6 @@ more than 2 % (2 dB, 5 degrees); `build/<block>/layout/check_layout.json` keeps 
 explanations are in the Layout sections of docs/bandgap.md and docs/cgm_bias.md.
 
 Test time (2 cores): tests/test_layout_units.py 13 tests 22 s, tests/test_layout_blocks.py
-16 tests (both blocks, six faults each) 75 s, tests/test_postlayout.py 6 tests 1 s. The
-post-layout benches are not in the test suite (bandgap about 3.5 min, bias cell about 10 min).
+16 tests (both blocks, six faults each) 65-75 s, tests/test_postlayout.py 6 tests 1 s; the
+whole `make layout-test` (60 tests) 2 min 21 s on a loaded machine. The post-layout benches
+are not in the test suite (bandgap about 3 min, bias cell about 3.5 min, both views).
