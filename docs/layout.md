@@ -53,7 +53,9 @@ raises a one-line `TigmoError` if its tool is missing.
   step; the row-by-row letter order equals the claimed pattern.
 - `signoff(block, workdir, pdk)` / `signoff_files(...)`: all of the above, the three tool chains
   in parallel (KLayout on the hierarchical GDS, Magic on a flattened copy).
-- `faults`: `move_instance`, `short_nets`, `poly_too_close`, `delete_ring` write defective copies.
+- `faults`: `move_instance` (at any depth), `short_nets`, `open_net` (cuts a net's track at its
+  name label), `grow_in_cell` (mis-sizes every instance of a unit cell), `poly_too_close`,
+  `delete_ring` write defective copies.
 
 `make drc` (or `python -m tigmo.verify [names]`) signs off the standard set into
 `build/layout/`; `make layout-test` runs the layout tests (pytest marker `layout`).
