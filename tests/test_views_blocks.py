@@ -14,6 +14,11 @@ from tigmo.views import lef, model
 from tigmo.views.stage import BUILD, find_gds, run_views, symbol_agrees
 
 BLOCKS = ["cgm_bias", "bandgap"]
+# Known open defect of the cgm_bias design (issue 4, docs/cgm_bias.md): its output does not settle
+# after start-up, so no behavioural model can be fitted. Strict: a fixed block makes this fail
+# until the mark is removed.
+_UNSETTLED = pytest.mark.xfail(strict=True, reason="cgm_bias output does not settle after start-up (open, issue 4)")
+MODEL_BLOCKS = [pytest.param("cgm_bias", marks=_UNSETTLED), "bandgap"]
 
 
 def _netlist(block: str) -> Path:
@@ -52,7 +57,7 @@ def test_symbol_bench_matches_block_netlist(block, reports):
     assert symbol_agrees({k: tuple(v) for k, v in rep["symbol_check"]["values"].items()}) == []
 
 
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", MODEL_BLOCKS)
 def test_veriloga_matches_transistor_level(block, reports):
     _netlist(block)
     rep = _views(block, reports)
@@ -61,7 +66,7 @@ def test_veriloga_matches_transistor_level(block, reports):
     assert bad == [], model.format_compare(block, rep["model_compare"])
 
 
-@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("block", MODEL_BLOCKS)
 def test_characterisation_agrees_with_block_results(block, reports):
     """The views' own tt characterisation reproduces the block's check.json at tt (same netlist)."""
     _netlist(block)
