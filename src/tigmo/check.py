@@ -100,3 +100,19 @@ def write_check(path: Path, rows: list[CheckRow], measurements: list[dict]) -> N
     tmp = path.with_suffix(".tmp")
     tmp.write_text(json.dumps({"rows": [asdict(c) for c in rows], "measurements": measurements}, indent=1))
     tmp.replace(path)
+
+
+def block_main(block: str, args, sim, summary, build: Path) -> None:
+    """The `check <block>` verb shared by every block: run its benches (or, with --layout, the
+    schematic and extracted views side by side), write check.json, print, fail on any miss."""
+    from tigmo import TigmoError
+    if getattr(args, "layout", False):
+        from tigmo.postlayout import main as layout_main
+        return layout_main(block, args)
+    spec, meas, extra = sim(args, quiet=True)
+    rows = check(spec, meas)
+    write_check(build / "check.json", rows, meas)
+    print(format_check(spec, rows))
+    print(summary(extra))
+    if not all_passed(spec, rows):
+        raise TigmoError(f"{block}: spec check failed (rows marked FAIL above)")

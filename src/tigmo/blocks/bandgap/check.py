@@ -25,7 +25,7 @@ from tigmo import TigmoError, hand
 from tigmo.bench import SHORT, histogram_png, mc_stats, tian_control
 from tigmo.blocks.bandgap.netlist import netlist as render_netlist
 from tigmo.blocks.bandgap.conditions import DRIFT_TEMPS, robust_op
-from tigmo.check import all_passed, check, format_check, write_check
+from tigmo.check import block_main
 from tigmo.pdk import Pdk
 from tigmo.spec import Spec, load_spec
 from tigmo.spice import SimError, render, run_many
@@ -417,13 +417,4 @@ def summary(extra: dict) -> str:
 
 
 def main(args) -> None:
-    if getattr(args, "layout", False):  # schematic and extracted layout side by side
-        from tigmo.postlayout import main as layout_main
-        return layout_main("bandgap", args)
-    spec, meas, extra = sim(args, quiet=True)
-    rows = check(spec, meas)
-    write_check(BUILD / "check.json", rows, meas)
-    print(format_check(spec, rows))
-    print(summary(extra))
-    if not all_passed(spec, rows):
-        raise TigmoError("bandgap: spec check failed (rows marked FAIL above)")
+    block_main("bandgap", args, sim, summary, BUILD)

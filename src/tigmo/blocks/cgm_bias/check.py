@@ -30,7 +30,7 @@ from pathlib import Path
 from tigmo import TigmoError
 from tigmo.bench import SHORT, histogram_png, mc_stats, tian_control
 from tigmo.blocks.cgm_bias.netlist import instances, probe
-from tigmo.check import all_passed, check, format_check, write_check
+from tigmo.check import block_main
 from tigmo.pdk import NFET, PFET, Pdk
 from tigmo.spec import Spec, load_spec
 from tigmo.spice import SimError, render, run_many
@@ -347,13 +347,4 @@ def summary(extra: dict) -> str:
 
 
 def main(args) -> None:
-    if getattr(args, "layout", False):  # schematic and extracted layout side by side
-        from tigmo.postlayout import main as layout_main
-        return layout_main("cgm_bias", args)
-    spec, meas, extra = sim(args, quiet=True)
-    rows = check(spec, meas)
-    write_check(BUILD / "check.json", rows, meas)
-    print(format_check(spec, rows))
-    print(summary(extra))
-    if not all_passed(spec, rows):
-        raise TigmoError("cgm_bias: spec check failed (rows marked FAIL above)")
+    block_main("cgm_bias", args, sim, summary, BUILD)
