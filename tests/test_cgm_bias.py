@@ -99,8 +99,6 @@ def test_short_check_prints_every_row_and_its_exit_code(short_check):
     assert (BUILD / "mc_gm_rb.png").is_file()
 
 
-@pytest.mark.xfail(strict=True, reason="open design items (docs/cgm_bias.md): psrr_1k at ss/125C/1.62V "
-                   "about 32 dB < 40 dB (1.62 V headroom under pfet_01v8's 1.0-1.1 V threshold)")
 def test_short_check_passes(short_check):
     code, data = short_check
     assert code == 0, [r["figure"] for r in data["rows"] if not r["passed"]]
@@ -124,11 +122,11 @@ def test_fault_q15_ratio_halved_drops_gm_rb_as_the_hand_analysis(pdk, sized, tmp
 
 
 def test_fault_startup_opened_fails_the_startup_row(pdk, sized, tmp_path):
-    """The injector QS opened (its drain on a floating net): the zero-current state, set up at
-    full supply, is then kept (in the ramps, uic, the cell happens to leave it through coupling)."""
+    """The kick QK opened (its drain on a floating net): the zero-current state, set up at
+    full supply, is then kept (in the ramps, uic, the cell may leave it through coupling)."""
     p, rep = sized
-    text = re.sub(r"^xqs (\S+) ", "xqs qs_open ", netlist(p), flags=re.M)
-    assert "xqs qs_open " in text
+    text = re.sub(r"^xqk (\S+) ", "xqk qk_open ", netlist(p), flags=re.M)
+    assert "xqk qk_open " in text
     meas, _ = _nominal(pdk, tmp_path, text, ("dc", "hold"), rep["hints"])
     su = [m for m in meas if m["figure"] == "t_startup"]
     assert len(su) == 1

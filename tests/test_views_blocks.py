@@ -14,11 +14,7 @@ from tigmo.views import lef, model
 from tigmo.views.stage import BUILD, find_gds, run_views, symbol_agrees
 
 BLOCKS = ["cgm_bias", "bandgap"]
-# Known open defect of the cgm_bias design (issue 4, docs/cgm_bias.md): its output does not settle
-# after start-up, so no behavioural model can be fitted. Strict: a fixed block makes this fail
-# until the mark is removed.
-_UNSETTLED = pytest.mark.xfail(strict=True, reason="cgm_bias output does not settle after start-up (open, issue 4)")
-MODEL_BLOCKS = [pytest.param("cgm_bias", marks=_UNSETTLED), "bandgap"]
+MODEL_BLOCKS = ["cgm_bias", "bandgap"]
 
 
 def _netlist(block: str) -> Path:

@@ -32,20 +32,23 @@ xrb_{{ k + 1 }} {{ "vdd" if k == 0 else "rb_" ~ k }} {{ "s15" if k == p.rb.n - 1
 {{- mos("a_n2", p.load, "vn", "d1", "vss", "vss") }}
 xcc vn b {{ models.cc }} w={{ p.cc.w }} l={{ p.cc.l }}
 xcca vn a {{ models.cc }} w={{ p.cc.w }} l={{ p.cc.l }}
-* start-up (000:101): Q8, Q8A and Q8C pull s low, turning the injector QS (gate s) on, in any wrong
-* state: Q8 (gate b, s to vn) while b - vn > Vt, i.e. Q15's drain has risen towards vdd because the
-* loop current is too small for the amplifier (zero state, starved few-nA state); Q8A (gate a, s to
-* b) while a - b > Vt, i.e. Q14's gate is high and Q15's drain low (the state a slow ramp leaves);
-* Q8C (gate a, s to vn) while a - vn > Vt (Q14 off with Q15's drain held up). Running, a = b to
-* millivolts and a - vn, b - vn < Vt, so all three are off; Q9 (gate a) then holds s at vdd and QS
-* is off: no static start-up current. QSA (gate s, a to vss) pulls Q14's gate down while s is low: at
-* 1.62 V and -40 C QS alone cannot lift vn past the nMOS threshold (|Vtp| + Vtn > vdd)
+* start-up (000:101): Q8, Q8A and Q8C pull s low in any wrong state: Q8 (gate b, s to vn) while
+* b - vn > Vt, i.e. Q15's drain has risen towards vdd because the loop current is too small for the
+* amplifier (zero state, starved few-nA state); Q8A (gate a, s to b) while a - b > Vt, i.e. Q14's
+* gate is high and Q15's drain low (the state a slow ramp leaves); Q8C (gate a, s to vn) while
+* a - vn > Vt (Q14 off with Q15's drain held up). s only falls to about vn that way, and at 1.62 V,
+* -40 C a pMOS on s could neither lift vn past the nMOS threshold nor pull a down (|Vtp| + Vtn >
+* vdd). So the inverter KP/KN turns s into k (vdd while s is low) and QK (gate k) pulls Q14's gate a
+* to vss with the whole supply on its gate; the amplifier then lifts vn itself (a < b). Running, a =
+* b to millivolts and a - vn, b - vn < Vt, so the senses are off, Q9 (gate a) holds s at vdd, k = 0 V
+* and QK is off: no static start-up current beyond leakage.
 {{- mos("q8", p.q8, "s", "b", "vn", "vss") }}
 {{- mos("q8a", p.q8, "s", "a", "b", "vss") }}
 {{- mos("q8c", p.q8, "s", "a", "vn", "vss") }}
 {{- mos("q9", p.q9, "s", "a", "vdd", "vdd") }}
-{{- mos("qs", p.qs, "vn", "s", "vdd", "vdd") }}
-{{- mos("qsa", p.qs, "vss", "s", "a", "a") }}
+{{- mos("kp", p.kp, "k", "s", "vdd", "vdd") }}
+{{- mos("kn", p.kn, "k", "s", "vss", "vss") }}
+{{- mos("qk", p.qk, "a", "k", "vss", "vss") }}
 * pMOS cascoded output (ibp) and the nMOS cascoded output (ibn) fed from a copy of Q14. Both are
 * self-biased wide-swing cascodes: the pMOS cascodes' gates on a (their VSG is below Q14's, which
 * leaves the copies their VSD), the nMOS cascodes' gates on nref; the pMOS cascodes sit in n-wells

@@ -26,16 +26,16 @@ class Targets:
     veff_n: float = 0.12  # V, Q12/Q13 Veff at 27 C: low, for VDS headroom under Q14's drain at 1.62 V (matching by area)
     veff_ref: float = 0.25  # V, nMOS output reference NR/ON at 27 C: strong enough that a weak self-biased cascode leaves it its VDS
     tail_ratio: float = 1 / 8  # amplifier tail current / I0 (slew after the start-up kick vs gate area on a)
-    gm_id_pair: float = 20.0  # 1/V, amplifier input pair (weak inversion: its VSG sits below Q14's)
-    l_pair: float = 1.0  # um, amplifier input pair
+    gm_id_pair: float = 14.0  # 1/V, amplifier input pair (moderate: VSG below Q14's; a wide weak pair loads a and b, PM 36-42 deg)
+    l_pair: float = 4.0  # um, amplifier input pair: its gds/gm is the amplifier's supply-to-offset gain (PSRR, docs/cgm_bias.md)
     l_casc: float = 1.0  # um, output cascodes
-    l_load: float = 2.0  # um, amplifier nMOS mirror load
+    l_load: float = 10.0  # um, amplifier nMOS mirror load, sized at Q12's Veff so its drain d1 sits near vn (equal pair VSDs)
     vds_margin_n: float = 0.05  # V, VDS of the nMOS output/reference above its Vdsat, 27 and 125 C
     vds_margin_p: float = 0.05  # V, VSD of the pMOS output sources above their Vdsat, 27 and 125 C
     fc: float = 150e3  # Hz, Miller estimate gm_pair/(2 pi Cc); the measured crossover is about 0.6 of it
     rb_w: float = 0.5  # um, RB segment width (0.35 would extract as the fixed-width _0p35 device)
     rb_seg_max: float = 40.0  # um, longest RB segment (layout folds it)
-    l_inj: float = 8.0  # um, start-up injector: long enough that VN does not overshoot far (slow recovery)
+    l_kick: float = 1.0  # um, inverter pMOS and kick nMOS: short, they must win at VSG = vdd - vn and VGS = vdd
     unit_wf: float = 0.5  # um, finger width of stacked bias devices
     unit_l: float = 20.0  # um, length of one stacked unit
 
@@ -106,7 +106,9 @@ class Params:
     nrc: Mos  # nMOS cascode of the reference and the output, gate nref (self-biased)
     q8: Mos  # nMOS start-up senses Q8 (gate b, s to vn), Q8A (gate a, s to b), Q8C (gate a, s to vn): on only in a wrong state
     q9: Mos  # pMOS, gate a: pulls s high once the loop runs
-    qs: Mos  # pMOS injectors, gate s: QS pushes current into vn, QSA pulls a down (n-well on a)
+    kp: Mos  # pMOS of the start-up inverter (gate s, k to vdd): raises k while s is low
+    kn: Mos  # nMOS of the start-up inverter (gate s, k to vss): long and weak, holds k at 0 V once s = vdd
+    qk: Mos  # nMOS kick (gate k, a to vss): pulls Q14's gate down while s is low, with VGS = k = vdd
     models: dict  # role -> kit device name (documentation)
 
     def to_json(self) -> str:

@@ -14,8 +14,8 @@ Every W, L, RB and Cc comes from Targets (design decisions, params.py) and table
     the bias stacks' unit counts come from one unit's table current.
  5. Amplifier: tail stack (gate a) for tail_ratio*I0, pMOS pair at gm_id_pair, nMOS mirror;
     Cc = gm_pair / (2 pi fc) (two-stage Miller estimate; the loop bench measures it).
- 6. Start-up devices: Q9 one unit; Q8 and the injector from the tables' currents at the
-    zero-current and running states.
+ 6. Start-up devices: Q9 one unit; Q8 from the tables' current in the running state; the
+    inverter KP/KN and the kick QK (a to vss) at the shortest L, KN one long unit.
 Writes build/cgm_bias/sizing.json (Params + report) and build/cgm_bias/cgm_bias.spice.
 """
 from __future__ import annotations
@@ -171,7 +171,7 @@ def size(pdk: Pdk, tabs, t: Targets = Targets()) -> tuple[Params, dict]:
     s_tail = max(1, round(i_unit_p / i_tail_want))
     i_tail = i_unit_p / s_tail
     dpair = size_for(tabs, "pfet", "tt", T0, t.l_pair, i_tail / 2, gm_id=t.gm_id_pair, vds=0.5)
-    dload = size_for(tabs, "nfet", "tt", T0, t.l_load, i_tail / 2, gm_id=15.0, vds=0.6)
+    dload = size_for(tabs, "nfet", "tt", T0, t.l_load, i_tail / 2, veff=dn["veff"], vds=dn["vgs"])
     cc_f = dpair.gm / (2 * math.pi * t.fc)
     side = mim_square(cc_f)
     cc = Cap(side, side, mim_farads(side, side))
@@ -183,7 +183,7 @@ def size(pdk: Pdk, tabs, t: Targets = Targets()) -> tuple[Params, dict]:
 
     # 6. start-up: Q9 one unit (pulls s up with ~i_unit_p once running); Q8 at the shortest
     #    grid L of the unit width whose running-state current (VGS = Va - Vn + 0.1 V margin, at
-    #    1.98 V, 125 C) stays below 1 % of Q9's; the injector one finger at L = l_inj.
+    #    1.98 V, 125 C) stays below 1 % of Q9's.
     q9 = Mos(PFET, *u)
     va_hi = 1.98 - vsg14
     vgs8 = va_hi - dn["vgs"]
@@ -191,17 +191,23 @@ def size(pdk: Pdk, tabs, t: Targets = Targets()) -> tuple[Params, dict]:
                 _unit_current(tn, max(vgs8 + 0.1, 0.0), t.unit_wf, L, vds=1.0, temp=125.0) < 0.01 * i_unit_p),
                tn.grid.l[-1])
     q8 = Mos(NFET, t.unit_wf, q8l)
-    qs = Mos(PFET, t.unit_wf, t.l_inj)
-    i_inj = _unit_current(tp, 1.62 - 0.0, t.unit_wf, t.l_inj, vds=1.0)
+    # the kick: s only falls to about vn (0.5 V) in a zero state, too little for a pMOS on s to pull
+    # Q14's gate down at -40 C, 1.62 V (|Vtp| + Vtn > vdd). An inverter (kp short, kn one long
+    # unit) turns s into k = vdd, and QK pulls a down with the full supply on its gate. Running,
+    # s = vdd, so kp is off and k = 0 V: QK is off and the inverter draws leakage only.
+    kp = Mos(PFET, t.unit_wf, t.l_kick)
+    kn = Mos(NFET, *u)
+    qk = Mos(NFET, t.unit_wf, t.l_kick)
+    i_kick = _unit_current(tn, 1.62, t.unit_wf, t.l_kick, vds=1.0, temp=-40.0)
     rep["startup"] = dict(q9_current=i_unit_p, q8_vgs_running=vgs8, q8_l=q8l,
                           q8_leak_125=_unit_current(tn, max(vgs8, 0.0), t.unit_wf, q8l, vds=1.0, temp=125.0),
-                          injector_current=i_inj)
+                          kick_current=i_kick)
 
     p = Params(
         i0=i0, q14=q14, q15=q15, rb=rb, q12=q12, q13=q12,
         tail=Mos(PFET, *u, s=s_tail), pair=Mos(PFET, dpair.wf, dpair.l, m=dpair.m),
         load=Mos(NFET, dload.wf, dload.l, m=dload.m), cc=cc,
-        op=q14, opc=opc, nr=nr, nrc=nrc, q8=q8, q9=q9, qs=qs, models=dict(MODELS))
+        op=q14, opc=opc, nr=nr, nrc=nrc, q8=q8, q9=q9, kp=kp, kn=kn, qk=qk, models=dict(MODELS))
     # predicted figures at tt over temperature (RB as drawn)
     pred = {}
     for temp in (-40.0, 27.0, 125.0):
@@ -295,7 +301,7 @@ def report_text(p: Params, rep: dict) -> str:
          f"Cc {a['cc'] * 1e15:.0f} fF ({p.cc.w} um square), fc est {a['fc_est'] / 1e3:.0f} kHz",
          f"  start-up: Q9 {p.q9.w}/{p.q9.l} ({st['q9_current'] * 1e9:.0f} nA), Q8 {p.q8.w}/{p.q8.l} "
          f"(running VGS {st['q8_vgs_running']:.3f} V at 1.98 V, leak {st['q8_leak_125'] * 1e9:.3f} nA at 125 C), "
-         f"injector {p.qs.w}/{p.qs.l} ({st['injector_current'] * 1e6:.1f} uA at VSG 1.62 V)",
+         f"kick QK {p.qk.w}/{p.qk.l} ({st['kick_current'] * 1e6:.1f} uA at VGS 1.62 V, -40 C)",
          "  predicted (tables, tt, RB as drawn):"]
     for temp, r in rep["predicted_tt"].items():
         L.append(f"    {temp:>4s} C: I0 {r['i0'] * 1e9:6.1f} nA, gm*RB {r['gm_rb']:.4f}, pf {r['pf']:.3f}, "
