@@ -59,6 +59,11 @@ def xhigh_split(ohms: float, w: float, seg_max: float) -> tuple[int, float]:
     return n, xhigh_segment_length(ohms / n, w)
 
 
+# n-well to substrate capacitance per area, Magic's sky130A extraction (sky130A.tech: defaultareacap
+# nwell 120 aF/um2); what `check --layout` extracts for a well
+NWELL_CA = 120e-18  # F/um^2
+
+
 def mim_farads(w: float, l: float) -> float:
     return MIM_CA * (w + MIM_DW) * (l + MIM_DW)
 

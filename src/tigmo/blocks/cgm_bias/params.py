@@ -36,6 +36,7 @@ class Targets:
     rb_w: float = 0.5  # um, RB segment width (0.35 would extract as the fixed-width _0p35 device)
     rb_seg_max: float = 40.0  # um, longest RB segment (layout folds it)
     l_kick: float = 1.0  # um, inverter pMOS and kick nMOS: short, they must win at VSG = vdd - vn and VGS = vdd
+    well_per_gate: float = 5.0  # n-well area / gate area of Q15 as the layout generator draws it (280 um2 for 56 um2)
     unit_wf: float = 0.5  # um, finger width of stacked bias devices
     unit_l: float = 20.0  # um, length of one stacked unit
 
@@ -100,6 +101,8 @@ class Params:
     pair: Mos  # pMOS input pair unit (xa_p1: + input b; xa_p2: - input a), n-well tied to tail
     load: Mos  # nMOS mirror load unit (xa_n1 diode; xa_n2 output to vn)
     cc: Cap  # Miller capacitor vn-b
+    cca: Cap  # its twin vn-a, larger by the share that balances Q15's well capacitance (PSRR)
+    c_s15: float  # F, pre-layout estimate of Q15's n-well capacitance to the substrate (a bench element: cpar_s15)
     op: Mos  # pMOS output source (gate a) = Q14's size
     opc: Mos  # pMOS output cascode, gate a (self-biased), n-well on its source
     nr: Mos  # nMOS output reference (gate nref) and output source ON

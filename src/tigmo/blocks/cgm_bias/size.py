@@ -29,7 +29,7 @@ from pathlib import Path
 from tigmo import TigmoError
 from tigmo.blocks.cgm_bias.netlist import netlist
 from tigmo.blocks.cgm_bias.params import MODELS, Cap, Mos, Params, Res, Targets
-from tigmo.kit import avt, mim_farads, mim_square, xhigh_segment_ohms, xhigh_split
+from tigmo.kit import NWELL_CA, avt, mim_farads, mim_square, xhigh_segment_ohms, xhigh_split
 from tigmo.pdk import NFET, PFET, Pdk
 
 BUILD = Path(__file__).resolve().parents[4] / "build" / "cgm_bias"
@@ -175,6 +175,15 @@ def size(pdk: Pdk, tabs, t: Targets = Targets()) -> tuple[Params, dict]:
     cc_f = dpair.gm / (2 * math.pi * t.fc)
     side = mim_square(cc_f)
     cc = Cap(side, side, mim_farads(side, side))
+    # PSRR balance (docs/cgm_bias.md): a, b and s15 all follow vdd, so every capacitance from them
+    # to a steady node draws a current at 1 kHz. I0 stays put when i_a = i_b + i_s15 gm15 RB / (1 +
+    # gm15 RB) (small-signal loop, RB and the pair). Cc draws i_b from b, so Cca draws the same from a
+    # plus alpha times Q15's n-well current (well area estimated from the generator's drawing).
+    alpha = c["gm15"] * c["rb"] / (1 + c["gm15"] * c["rb"])
+    c_s15 = NWELL_CA * t.well_per_gate * q15.area
+    side_a = mim_square(cc.farads + alpha * c_s15)
+    cca = Cap(side_a, side_a, mim_farads(side_a, side_a))
+    rep["psrr_balance"] = dict(alpha=alpha, c_s15=c_s15, cca=cca.farads)
     vdsat_tail = _lk(tp, ("vdsat",), temp=T0, L=t.unit_l, wf=t.unit_wf, vds=0.3, vsb=0.0, vgs=vsg14)["vdsat"]
     rep["hints"] = dict(a=va, b=va, s15=VDD - c["dv"], vn=dn["vgs"], nref=dr["vgs"],
                         tail=va + dpair.vgs, d1=dload.vgs, s=VDD)
@@ -206,7 +215,7 @@ def size(pdk: Pdk, tabs, t: Targets = Targets()) -> tuple[Params, dict]:
     p = Params(
         i0=i0, q14=q14, q15=q15, rb=rb, q12=q12, q13=q12,
         tail=Mos(PFET, *u, s=s_tail), pair=Mos(PFET, dpair.wf, dpair.l, m=dpair.m),
-        load=Mos(NFET, dload.wf, dload.l, m=dload.m), cc=cc,
+        load=Mos(NFET, dload.wf, dload.l, m=dload.m), cc=cc, cca=cca, c_s15=c_s15,
         op=q14, opc=opc, nr=nr, nrc=nrc, q8=q8, q9=q9, kp=kp, kn=kn, qk=qk, models=dict(MODELS))
     # predicted figures at tt over temperature (RB as drawn)
     pred = {}
@@ -299,6 +308,8 @@ def report_text(p: Params, rep: dict) -> str:
          f"  amplifier: tail {a['i_tail'] * 1e9:.1f} nA ({p.tail.s} units), pair {p.pair.w}/{p.pair.l} x{p.pair.m} "
          f"VSG {a['vsg_pair']:.3f} V, tail VSD {a['vsd_tail']:.3f} V (Vdsat {a['vdsat_tail']:.3f}); "
          f"Cc {a['cc'] * 1e15:.0f} fF ({p.cc.w} um square), fc est {a['fc_est'] / 1e3:.0f} kHz",
+         f"  PSRR balance: Q15 well {p.c_s15 * 1e15:.1f} fF (estimate), alpha {rep['psrr_balance']['alpha']:.3f}, "
+         f"Cca {p.cca.farads * 1e15:.0f} fF ({p.cca.w} um square)",
          f"  start-up: Q9 {p.q9.w}/{p.q9.l} ({st['q9_current'] * 1e9:.0f} nA), Q8 {p.q8.w}/{p.q8.l} "
          f"(running VGS {st['q8_vgs_running']:.3f} V at 1.98 V, leak {st['q8_leak_125'] * 1e9:.3f} nA at 125 C), "
          f"kick QK {p.qk.w}/{p.qk.l} ({st['kick_current'] * 1e6:.1f} uA at VGS 1.62 V, -40 C)",
