@@ -31,13 +31,15 @@ adds wide-swing cascode mirrors (REF:97) and a Q8/Q9 start-up (REF:101); "gm14 =
 | XQ15_1..4 | Q15 (REF:87) | 4 columns of Q14, n-well = source s15 | 4 x pfet 0.7/20 |
 | XRB_1..7 | RB (REF:41-65, 99) | res_xhigh_po in Q15's source | 7 x 0.5/39.575 um, 1.2843 Mohm |
 | XQ12, XQ13 | Q12/Q13 (REF:89) | nMOS mirror under the pair, gates = amplifier output vn | 4 columns x 2 in series of nfet 0.7/20 |
-| XA_P1/P2, XA_N1/N2, XA_T | "OpAmp" (REF:87-89) | pMOS pair (+ b, - a, n-well on tail), nMOS mirror load, tail stack on a | pair pfet 4/1, load nfet 0.5/2, tail 7 x pfet 0.5/20 |
-| XCC, XCCA | Cc (REF:89) | MIM vn-b (Miller) and its twin vn-a | 2 x 9.42 x 9.42 um, 183 fF |
+| XA_P1/P2, XA_N1/N2, XA_T | "OpAmp" (REF:87-89) | pMOS pair (+ b, - a, n-well on tail), nMOS mirror load, tail stack on a | pair pfet 0.5/4, load nfet 0.5/10, tail 7 x pfet 0.5/20 |
+| XCC, XCCA | Cc (REF:89) | MIM vn-b (Miller) and its twin vn-a, larger by the well balance | 8.625 um square, 154 fF; 9.23 um square, 176 fF |
+| CPAR_S15 | - | bench element only: pre-layout estimate of Q15's n-well capacitance (LVS leaves it out) | 33.6 fF |
 | XOP/XOPC, XPN/XPNC | wide-swing mirrors (REF:97) | pMOS copies of Q14, cascodes on gate a (own n-wells) | pfet 0.7/20; cascode 2 x pfet 0.5/1 |
 | XNR/XNRC, XON/XONC | wide-swing mirrors (REF:97) | nMOS reference and output, cascodes on nref | nfet 0.5/20; cascode 16 x nfet 4/1 |
 | XQ8, XQ8A, XQ8C | Q8 (REF:101) | start-up senses (s to vn / b / vn, gates b / a / a) | nfet 0.5/1 |
 | XQ9 | Q9 (REF:101) | pulls s to vdd once Q14 conducts | pfet 0.5/20 |
-| XQS, XQSA | "Q10/11" injectors (REF:101) | gate s: push current into vn / pull a down | pfet 0.5/8 |
+| XKP, XKN | - | inverter s -> k (k = vdd while s is low) | pfet 0.5/1, nfet 0.5/20 |
+| XQK | "Q10/11" injector (REF:101) | kick: gate k, pulls a to vss | nfet 0.5/1 |
 
 Deviations from the reference, each for a measured reason:
 - **Q14 diode-connected, amplifier driving the nMOS gates.** With the kit's pfet_01v8, VSG of
@@ -51,13 +53,51 @@ Deviations from the reference, each for a measured reason:
 - **Self-biased wide-swing cascodes.** A separate Vcp generator could not stay saturated at 1.62
   V (vdd - Vcp = 1.47 V needed); the pMOS cascodes take Q14's gate a (their VSG is below Q14's,
   which leaves the copies their VSD), the nMOS cascodes nref. No bias branch, no bias start-up.
-- **Start-up without an always-on device.** The reference's Q8 is "always on" (REF:101); here
-  every sense device is off in the running state (a = b to millivolts, a - vn and b - vn below
-  Vth), so the start-up draws nothing after start (Q8 leak 0.01 nA at 125 C, sizing tables). Three
-  senses cover the wrong states we met: b high (zero and starved few-nA state), a above b (what a
-  1 ms ramp leaves at sf, -40 C), a above vn (zero state held at full supply). QSA pulls a down
-  directly because at 1.62 V, -40 C, |Vtp| + Vtn > vdd: QS alone could not lift vn past the nMOS
-  threshold (the held zero state stayed stuck at ss/sf, -40 C, 1.62 V without it).
+- **Start-up without an always-on device, kicked through an inverter.** The reference's Q8 is
+  "always on" (REF:101); here every sense device is off in the running state (a = b to
+  millivolts, a - vn and b - vn below Vth), so the start-up draws nothing after start (Q8 leak
+  0.01 nA at 125 C, sizing tables). Three senses pull s low in the wrong states we met: b high
+  (zero and starved few-nA state), a above b (what a 1 ms ramp leaves at sf, -40 C), a above vn
+  (zero state held at full supply). They can only pull s to about vn (0.5 V), and at 1.62 V,
+  -40 C |Vtp| + Vtn > vdd: the earlier pMOS injectors on s (QS into vn, QSA pulling a) then saw
+  VSG near |Vtp|. Measured, sf/-40 C/1.62 V, zero state held: a fell 10 mV/us (15 nA), s sat at
+  vn = 0.51 V, 93 us to start. Now the inverter KP/KN turns s into k = vdd and QK (nMOS, gate k)
+  pulls a to vss with the whole supply on its gate; with a below b the amplifier lifts vn itself.
+  Same point: 24.6 us; QS is gone (without it the worst start-up fell from 35.9 to 29.3 us).
+
+## Supply rejection (PSRR at 1 kHz): what moved I0, and the balance
+
+The first sizing failed psrr_1k at ss/sf, 1.62 V (32.4 dB at ss/125 C). Traced, ss/125 C/1.62 V:
+- The psrr is flat from 1 Hz to 3 kHz: a DC effect. I0 itself moved 1.4 %/V (Q14's drain current
+  in a vdd sweep), the output mirrors only copy it.
+- Splitting vdd into one source per device group: only the core's supply (Q14, Q15, RB) moves
+  I0; Q14's source and RB's top each move it 1.42 uA/V in opposite signs and the 0.2 %
+  difference is the whole effect, i.e. the error is a ratio error in the loop, not a device's
+  rout (Q14 and Q15 gds/ID 0.003-0.005 /V).
+- b - a moved 4 mV/V: the amplifier's input offset. Its pair's drains sit at d1 (the load
+  diode, 0.41 V) and vn (0.71 V); the tail follows vdd, so both pair devices' VSD follow vdd, and
+  the one at 0.22 V VSD (gds 1.28 nS, against 0.49 nS for the other) turns the supply into an
+  offset of (gds2 - gds1)/gm = 4 mV/V; the nMOS mirror (0.11 V from saturation at 125 C, gds/ID
+  about 1/V) and the positive-feedback gain (x 2.8) make that 1.4 %/V of I0.
+- Fix, by sizing rules: the pair at L = 4 um (gds/gm down) and gm/ID 14 (a wide weak pair at
+  gm/ID 20 loaded a and b: PM 36-42 deg), and the load sized at Q12's Veff so that d1 sits near vn
+  (L = 10 um; at L = 4 the worst PSRR was 36.9 dB, at 6 um 40.0 dB). Worst 42.5 dB.
+
+At 1 kHz the capacitances decide: a, b and s15 follow vdd (a = vdd - VSG14), so every capacitance
+from them to a steady node (vss, vn, k, nref) draws jwC of supply current, while capacitance to
+vdd draws nothing. Small-signal, with i_a, i_b, i_s15 drawn from the three nodes and the output
+current = gm14 VSG14: the output stays put when
+
+    i_a = i_b + i_s15 * gm15 RB / (1 + gm15 RB)      (alpha = 0.653 from the tables)
+
+Cc (vn-b) draws i_b, so its twin Cca (vn-a) draws i_a; the layout adds Q15's n-well (net s15) to
+the substrate, 34 fF of well plus its wiring. The sizing therefore makes Cca = Cc + alpha x the
+well's estimated capacitance (Magic's 120 aF/um2 x 5 x Q15's gate area, the ratio the generator
+draws), and the schematic benches carry the estimate as a capacitor cpar_s15 (LVS leaves it out;
+the extracted netlist has the real one). Checked in simulation, tt 27 C 1.8 V, schematic: Cca
+scaled x 0.85 / 1.0 / 1.15 gives 47.4 / 56.8 / 44.5 dB without a well cap; with 50 fF on s15
+the optimum moves to x 1.15 (56.1 dB), as the equation says. Post-layout psrr went 39.9 -> 45.9
+dB typ with the balance.
 
 ## Hand analysis first, then the tables
 
@@ -90,8 +130,12 @@ at gm*RB = 1.025, Veff14 = 0.34 V at 27 C (0.47 V at 125 C), and pays for it in 
    of sigma(gm*RB) at 1 % (loop sensitivity d(gmRB)/gmRB per dI/I = -1.43, from the tables):
    4 columns of 2 x nfet 0.7/20. Predicted total sigma(gm*RB) from mismatch 1.26 %.
 4. Cascodes picked wide and weak for >= 50 mV of VDS margin at 27 and 125 C.
-5. Amplifier: tail I0/8 (7 stacked units on a, 17.3 nA), Cc = gm_pair/(2 pi 150 kHz) = 183 fF;
-   the measured crossover is 77 kHz (tt, 27 C, 1.8 V).
+5. Amplifier: tail I0/8 (7 stacked units on a, 17.3 nA); pair pfet 0.5/4 at gm/ID 14 (L for a
+   low supply-to-offset gain, above); load nfet 0.5/10 at Q12's Veff (d1 near vn);
+   Cc = gm_pair/(2 pi 150 kHz) = 154 fF; Cca = Cc + alpha x 33.6 fF = 176 fF (PSRR balance).
+   Measured crossover about 75 kHz (tt, -40 C, 1.8 V); the phase margin is set by the pole of
+   node a (gm14 over about 1.5 pF of gates: Q14, Q15, the copies, the 7-unit tail, Cca), near 55
+   kHz at -40 C, and the load mirror's (about 120 kHz), not by Cc: fc 100 kHz gave only +1 deg.
 6. Predicted (tables, tt): I0 108 / 145 / 198 nA and total 0.55 / 0.74 / 1.02 uA at -40 / 27 /
    125 C; gm*RB 1.028 / 1.025 / 1.022.
 
@@ -126,45 +170,44 @@ the current would rise by roughly 1/0.76^2 more than simulated (estimate, not me
 
 ## Measured (schematic, 45 corner points: tt ss ff sf fs x -40/27/125 C x 1.62/1.8/1.98 V)
 
+`python -m tigmo check cgm_bias` (sizing of commit 0935296; Monte Carlo 300, seed 20261216):
+
 | row | limit | typ (tt, 27 C, 1.8 V) | worst (condition) | margin | pass |
 |---|---|---|---|---|---|
-| i_bias | <= 2 uA | 736.7 nA | 1.058 uA (ss, 125 C, 1.98 V) | 942 nA | PASS (goal 1.5 uA met) |
-| gm_rb | 0.9-1.1 | 1.0248 | corners 1.0167 (ss, 125 C, 1.62 V) .. 1.0331 (ff, -40 C, 1.98 V); MC +3 sigma 1.081 | 0.019 | PASS (goal +-5 % met at every corner) |
-| t_startup (ramps) | <= 50 us | 29.8 us (1 us ramp) | 54.2 us (sf, -40 C, 1.62 V, 1 us) | -4.2 us | FAIL at 1 of 90 |
-| t_startup (held zero state) | <= 50 us | 34.7 us | not settled in 100 us (sf, -40 C, 1.62 V); 52-94 us at 6 more 1.62 V points | - | FAIL at 7 of 45 |
-| psrr_1k | >= 40 dB | 55.6 dB | 32.4 dB (ss, 125 C, 1.62 V, ibn) | -7.6 dB | FAIL at 7 of 90 (ss/sf at 1.62 V) |
-| pm | >= 45 deg | 55.8 deg (fc 77 kHz) | 54.7 deg (fs, 125 C, 1.98 V) | 9.7 deg | PASS |
-| pf_gain | < 0.75 | 0.6375 | 0.6454 (ss, 125 C, 1.62 V); MC +3 sigma 0.659 | 0.091 | PASS |
+| i_bias | <= 2 uA | 736.8 nA | 1.058 uA (ss, 125 C, 1.98 V) | 942 nA | PASS (goal 1.5 uA met) |
+| gm_rb | 0.9-1.1 | 1.0248 | corners 1.0171 (ss, 125 C, 1.62 V) .. 1.0332 (ff, -40 C, 1.62 V); MC +3 sigma 1.0742 | 0.026 | PASS (goal +-5 % met at every corner, not at MC +3 sigma) |
+| t_startup | <= 50 us | 15.1 us | 28.9 us (ff, -40 C, 1.98 V, zero state held); ramps: 28.8 us (sf, -40 C, 1.62 V, 1 us) | 21.1 us | PASS, 135 of 135 |
+| psrr_1k | >= 40 dB | 56.6 dB | 42.5 dB (ss, 125 C, 1.62 V, ibn) | 2.5 dB | PASS, 90 of 90 |
+| pm | >= 45 deg | 53.5 deg | 51.3 deg (ss, -40 C, 1.98 V) | 6.3 deg | PASS |
+| pf_gain | < 0.75 | 0.6374 | MC +3 sigma 0.6597 | 0.090 | PASS |
 
-Monte Carlo (tt, process + mismatch, 27 C, 1.8 V, seed 20261216): see the 300-sample figures
-below; histograms `build/cgm_bias/mc_gm_rb.png`, `mc_i_bias.png`, `mc_pf_gain.png`.
+Monte Carlo (tt, process + mismatch, 27 C, 1.8 V, n = 300, seed 20261216); histograms
+`build/cgm_bias/mc_gm_rb.png`, `mc_i_bias.png`, `mc_pf_gain.png`:
 
 | figure (n = 300) | mean | sigma | mean - 3 sigma | mean + 3 sigma | limit |
 |---|---|---|---|---|---|
-| gm14*RB | 1.0259 | 0.0195 (1.9 %) | 0.9675 | 1.0844 | 0.9-1.1: PASS |
-| total current | 738.5 nA | 33.5 nA | 637.9 nA | 839.0 nA | <= 2 uA: PASS |
-| pf_gain | 0.6370 | 0.0083 | 0.6122 | 0.6618 | < 0.75: PASS |
+| gm14*RB | 1.0239 | 0.0168 (1.6 %) | 0.9736 | 1.0742 | 0.9-1.1: PASS |
+| total current | 736.8 nA | 29.4 nA | 648.6 nA | 824.9 nA | <= 2 uA: PASS |
+| pf_gain | 0.6379 | 0.0073 | 0.6160 | 0.6597 | < 0.75: PASS |
 
-The measured sigma of gm*RB (1.9 %) is above the sizing's mismatch-only prediction (1.26 %)
+The measured sigma of gm*RB (1.6 %) is above the sizing's mismatch-only prediction (1.26 %)
 because the kit's process Monte Carlo also draws per device in ngspice (above).
 
 Planted faults (tests, on copies of the rendered netlist): Q15 cut to two columns drops gm*RB by
-about the hand analysis's 41.4 % (`hand.gm_rb(2)`), and the gm_rb row fails; the injector opened
+about the hand analysis's 41.4 % (`hand.gm_rb(2)`), and the gm_rb row fails; the kick QK opened
 leaves the held zero state stuck (no current), the t_startup row fails "stuck"; a netlist ngspice
 cannot run fails every row with the deck's one-line reason.
 
 ## Open items
 
-- **PSRR at 1.62 V with slow nMOS** (ss/sf, 27 and 125 C: 32-40 dB). At ss, 125 C, 1.62 V the core
-  current itself moves: a follows vdd to 0.9955 (4.5 mV/V of VSG14 change, 1.8 %/V of current) and
-  b lags a by 24 mV/V at 1 kHz, with Q12/Q13 0.11 V and the amplifier's output device 0.09 V from
-  saturation. Root: pfet_01v8's 1.0-1.1 V threshold plus Veff14 = 0.47 V at 125 C leaves 0.3 V
-  under the pair at 1.62 V. A low-Vt pMOS pair (pfet_01v8_lvt, not in the gm/ID tables, A_VT
-  10.9 mV um, twice pfet_01v8's) is the likely fix; a quick swap of the core only did not fix it
-  because the self-biased cascodes then lost their margins.
-- **Start-up at 1.62 V, -40 C**: 54 us after a 1 us ramp (sf), and 52-94 us (one not settled in
-  the 100 us window) from a held zero state. The kick overshoots and the amplifier (17 nA tail)
-  slews vn back through Q12/Q13's gate capacitance.
+- Margins are thin where the 1.62 V headroom bites: psrr_1k 2.5 dB (ss, 125 C, 1.62 V), and the
+  amplifier's two slow poles (node a, the load mirror) hold PM near 51-54 deg whatever Cc is.
+  pfet_01v8's 1.0-1.1 V threshold plus Veff14 = 0.47 V at 125 C leaves about 0.3 V under the pair;
+  a low-Vt core (pfet_01v8_lvt, not in the gm/ID tables yet, A_VT twice pfet_01v8's) is the
+  lever left.
+- gm*RB's Monte Carlo +3 sigma (1.074) misses the +-5 % design goal (limit met).
+- The well-capacitance estimate (5 x Q15's gate area) is the generator's drawing today; a
+  floorplan change that moves it changes the balance (post-layout check shows it).
 - Sizing uses only the tt tables; corner headroom is checked by simulation, not by the sizer.
 
 ## Layout (section written by the layout session; the rest of this file is the block's)
