@@ -5,9 +5,10 @@ Monte Carlo counts) lives in the benches, never here.
 """
 from __future__ import annotations
 
-import json
-from dataclasses import asdict, dataclass, fields
+from dataclasses import dataclass
 from pathlib import Path
+
+from tigmo import jsonio
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
@@ -92,17 +93,11 @@ class Params:
     i_out: float  # A, nominal iref = (mo.m / mr.m) * Vref / RR
 
     def to_json(self) -> str:
-        return json.dumps(asdict(self), indent=1)
+        return jsonio.dump(self)
 
     @classmethod
     def from_json(cls, text: str) -> "Params":
-        raw = json.loads(text)
-        kinds = {f.name: f.type for f in fields(cls)}
-        out = {}
-        for name, val in raw.items():
-            t = kinds[name]
-            out[name] = {"Mos": Mos, "Res": Res, "Cap": Cap}[t](**val) if t in ("Mos", "Res", "Cap") else val
-        return cls(**out)
+        return jsonio.load(cls, text, {"Mos": Mos, "Res": Res, "Cap": Cap})
 
     def save(self, path: Path) -> None:
         path.parent.mkdir(parents=True, exist_ok=True)

@@ -7,10 +7,10 @@ Device names follow docs/cgm_bias.md, which maps them to the reference's Q8-Q15.
 """
 from __future__ import annotations
 
-import json
-from dataclasses import asdict, dataclass, fields
+from dataclasses import dataclass
 from pathlib import Path
 
+from tigmo import jsonio
 from tigmo.pdk import NFET, PFET, RES_XHIGH
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -115,24 +115,11 @@ class Params:
     models: dict  # role -> kit device name (documentation)
 
     def to_json(self) -> str:
-        return json.dumps(asdict(self), indent=1)
+        return jsonio.dump(self)
 
     @classmethod
     def from_json(cls, text: str) -> "Params":
-        raw = json.loads(text)
-        kinds = {f.name: f.type for f in fields(cls)}
-        out = {}
-        for k, v in raw.items():
-            t = kinds.get(k)
-            if t == "Mos":
-                out[k] = Mos(**v)
-            elif t == "Res":
-                out[k] = Res(**v)
-            elif t == "Cap":
-                out[k] = Cap(**v)
-            else:
-                out[k] = v
-        return cls(**out)
+        return jsonio.load(cls, text, {"Mos": Mos, "Res": Res, "Cap": Cap})
 
     @classmethod
     def read(cls, path: Path) -> "Params":
