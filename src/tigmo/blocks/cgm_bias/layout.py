@@ -7,24 +7,24 @@ WIDTH, a stack running on into the next row, so a change of their length only ch
 number of rows).
 
 Floorplan, bottom to top:
-  band 0  n-MOS (substrate, vss): Q12 : Q13 and the nMOS output mirror NR : ON in common
-          centroid (their two-gate stacks split into single gates), every other n-MOS (cascode-
-          bias stacks, the amplifier's load, start-up and cascode switches) poured into rows;
-          the RB bank beside it
-          (dummies at both ends) with the Miller caps over the resistor bodies
-  band 1  p-MOS in n-wells of their own: Q15 (well = its source s15), the amplifier's input
-          pair (well = tail, common centroid)
+  band 0  n-MOS (substrate, vss): Q12 : Q13 in common centroid (two-gate units, two per row)
+          and the nMOS output mirror NR : ON, every other n-MOS (the amplifier's load and the
+          start-up senses first, then the cascode-bias stacks, cascode and start-up switches)
+          poured into rows; the RB bank beside it (dummies at both ends)
+  band 1  from the left: Q15 in an n-well on its source s15 (one gate per row), the
+          amplifier's input pair (well = tail, common centroid), the Miller caps Cc and Cca on
+          their own: the loop's nets vn, a and b stay near the spines on the left (the router's
+          tracks all start there), which keeps their wiring short
   band 2  p-MOS (n-well on vdd): Q14 with the mirror copies OP / PN, Q9, QS, the tail and
           cascode-bias stacks, all poured into rows; beside them the output cascodes, each in
           an n-well on its own source
 """
 from __future__ import annotations
 
-import math
 import re
 
 from tigmo import TigmoError
-from tigmo.layout.assemble import Band, Floorplan, Group, MosSection, ResBank, ResGroup, stacks_named
+from tigmo.layout.assemble import Band, CapItem, Floorplan, Group, MosSection, ResBank, ResGroup, stacks_named
 from tigmo.layout.patterns import arrange
 from tigmo.layout.schematic import Schematic
 
@@ -34,33 +34,40 @@ WIDTH = 105.0  # um of MOS row the long stacks are poured into
 
 
 def floorplan(sch: Schematic) -> Floorplan:
-    """The bias cell's floorplan; RB's pitch spreads its segments under the Miller caps."""
+    """The bias cell's floorplan. Every track of the router starts at the spines on the left,
+    so the nets of the amplifier's loop (vn, b, a) are kept to the left: the amplifier's pair
+    and the Miller caps stand left in the middle band (next to Q15), its load and the start-up
+    senses on vn first in the n-MOS flow rows, and Q12 / Q13 as whole two-gate units (their
+    inner nodes stay in the diffusion instead of on tracks beside vn)."""
     caps = tuple(sorted(sch.caps))
-    rb = sch.chains["rb"]
-    span = sum(sch.caps[c].w + 0.4 + 1.6 for c in caps) + 3.0
-    # segments under the caps at least 1.6 um apart: the caps' pins rise between their heads
-    pitch = max(1.6, math.ceil(span / (rb.n + 2) * 100) / 100)
     # p-MOS whose n-well is not vdd (body on their source) stand in wells of their own; the
     # amplifier's pair (well = tail) is a matched section of its own
     own = []
     for well in sorted({st.body for st in sch.stacks.values() if st.kind == "p"} - {"vdd", "tail"}):
         names = sorted(n for n, st in sch.stacks.items() if st.kind == "p" and st.body == well)
-        own.append(MosSection(f"p_{well}", (Group(well, tuple(zip(LETTERS, names)), cols=4, matched=False),)))
+        # Q15 one gate per row: a narrow column, so that the pair and the caps stand near the spines
+        cols = 1 if well == "s15" else 4
+        own.append(MosSection(f"p_{well}", (Group(well, tuple(zip(LETTERS, names)), cols=cols, matched=False),)))
     vdd_p = tuple(zip(LETTERS, sorted(n for n, st in sch.stacks.items() if st.kind == "p" and st.body == "vdd")))
-    # the two nMOS mirrors in common centroid when their unit counts allow one, else poured
-    pairs = [g for g in (_pair(sch, "mirror", "q12", "q13"), _pair(sch, "out_n", "nr", "on")) if g]
+    # the two nMOS mirrors in common centroid when their unit counts allow one, else poured;
+    # Q12 : Q13 two units per row (rows as wide as before, half the vn / a / b tracks' reach)
+    pairs = [g for g in (_pair2(sch, "mirror", "q12", "q13", 2), _pair(sch, "out_n", "nr", "on")) if g]
     paired = {n for g in pairs for _, n in g.letters}
-    others_n = tuple(zip(LETTERS, sorted(n for n, st in sch.stacks.items() if st.kind == "n"
-                                         and re.sub(r"_\d+$", "", n) not in paired)))
+    # the amplifier's load and the start-up senses (drains / sources on vn, gates on b) first
+    amp_first = ("a_n1", "a_n2", "q8", "q8c", "q8a")
+    others_n = tuple(zip(LETTERS, sorted((n for n, st in sch.stacks.items() if st.kind == "n"
+                                          and re.sub(r"_\d+$", "", n) not in paired),
+                                         key=lambda n: (n not in amp_first,
+                                                        amp_first.index(n) if n in amp_first else 0, n))))
+    pair_sec = (MosSection("p_pair", (
+        _pair(sch, "pair", "a_p1", "a_p2") or Group("pair", (("A", "a_p1"), ("B", "a_p2")), cols=2,
+                                                    matched=False),
+    )),)
     return Floorplan(BLOCK, (
         Band((MosSection("n", tuple(pairs) + (
             Group("bias_n", others_n, cols=0, matched=False, flow=True),
-        ), width=WIDTH), ResBank("rbank", (ResGroup("rb", (("A", "rb"),), matched=False, pitch=pitch),),
-                                 caps=caps))),
-        Band(tuple(s for s in own if s.name == "p_s15") + (MosSection("p_pair", (
-            _pair(sch, "pair", "a_p1", "a_p2") or Group("pair", (("A", "a_p1"), ("B", "a_p2")), cols=2,
-                                                        matched=False),
-        )),)),
+        ), width=WIDTH), ResBank("rbank", (ResGroup("rb", (("A", "rb"),), matched=False),)))),
+        Band(tuple(s for s in own if s.name == "p_s15") + pair_sec + tuple(CapItem(c) for c in caps)),
         Band((MosSection("p", (
             Group("bias_p", vdd_p, cols=0, matched=False, flow=True),
         ), width=WIDTH),) + tuple(s for s in own if s.name != "p_s15")),
@@ -82,6 +89,23 @@ def _pair(sch: Schematic, name: str, a: str, b: str) -> Group | None:
     except TigmoError:
         return None
     return Group(name, (("A", a), ("B", b)), cols=4, split=True)
+
+
+def _pair2(sch: Schematic, name: str, a: str, b: str, cols: int) -> Group | None:
+    """Like _pair, but every stack one unit (its series gates on one diffusion: no routed
+    inner node)."""
+    units = []
+    for n in (a, b):
+        try:
+            sts = stacks_named(sch, n)
+        except TigmoError:
+            return None
+        units.append(sum(st.m for st in sts))
+    try:
+        arrange({"A": units[0], "B": units[1]}, cols)
+    except TigmoError:
+        return None
+    return Group(name, (("A", a), ("B", b)), cols=cols)
 
 
 def main(args) -> None:
