@@ -198,6 +198,10 @@ def _views_error(src):
 
 def _inputs(spec, src):
     chk = json.loads(src.check.read_text())
+    if src.layout_check is not None:  # the extracted view's rows sit beside the schematic's
+        lc = json.loads(src.layout_check.read_text())
+        chk["rows"] += [r for r in lc["rows"] if r["view"] == "layout"]
+        chk["measurements"] += [m for m in lc["measurements"] if m["view"] == "layout"]
     cp = src.views / "compare.json" if src.views else None
     comp = json.loads(cp.read_text()) if cp and cp.is_file() else None
     lp = src.views / f"{spec.block}.lef" if src.views else None

@@ -12,7 +12,7 @@ def main(argv: list[str] | None = None) -> int:
     p = argparse.ArgumentParser(prog="python -m tigmo.views")
     p.add_argument("verb", choices=("views", "datasheet"))
     p.add_argument("block", nargs="?", help="block name; all if omitted")
-    p.add_argument("--release", action="store_true", help="views: also copy .sym/.lef/.va to docs/views/<block>/")
+    p.add_argument("--release", action="store_true", help="views: also copy .sym/.lef/.va to docs/views/<block>/; datasheet: record the results in results/<block>/")
     args = p.parse_args(argv)
     try:
         (cli_views if args.verb == "views" else cli_datasheet)(args)

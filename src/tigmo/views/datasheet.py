@@ -56,6 +56,7 @@ class Sources:
     sim: Path | None = None  # <dir>/sim.json: {"measurements", "extra"}
     views: Path | None = None  # views stage output: char_tr.json, compare.json, <block>.lef
     gds: Path | None = None  # the block's layout
+    layout_check: Path | None = None  # <dir>/layout/check_layout.json: the extracted view's rows
     notes: list[str] = field(default_factory=list)
 
     @classmethod
@@ -69,12 +70,15 @@ class Sources:
                              f"run `python -m tigmo check {block}` first")
         views = next((v for v in (d / "views", root / "build" / "views" / block) if v.is_dir()), d / "views")
         gds = next((p for p in (d / "layout" / f"{block}.gds", d / f"{block}.gds",
-                                root / "build" / "layout" / block / f"{block}.gds") if p.is_file()), None)
+                                root / "build" / block / "layout" / f"{block}.gds") if p.is_file()), None)
+        lc = d / "layout" / "check_layout.json"
         return cls(block, root / "specs", d / "check.json", d / "sim.json" if (d / "sim.json").is_file() else None,
-                   views if views.is_dir() else None, gds)
+                   views if views.is_dir() else None, gds, lc if lc.is_file() else None)
 
     def files(self) -> list[Path]:
         fs = [self.spec_dir / f"{self.block}.toml", self.check]
+        if self.layout_check:
+            fs.append(self.layout_check)
         if self.sim:
             fs.append(self.sim)
         if self.views:
@@ -268,13 +272,24 @@ def _psrr_from_char(char: dict) -> dict[str, dict]:
     return out
 
 
+def merged_check(src: Sources) -> dict:
+    """check.json (the full schematic check) plus the extracted view's rows and measurements from
+    layout/check_layout.json, when the block has been checked after extraction."""
+    chk = _load_json(src.check)
+    if src.layout_check:
+        lc = _load_json(src.layout_check)
+        chk = {"rows": chk["rows"] + [r for r in lc["rows"] if r.get("view") == "layout"],
+               "measurements": chk["measurements"] + [m for m in lc["measurements"] if m.get("view") == "layout"]}
+    return chk
+
+
 def generate(block: str, src: Sources | None = None, docs: Path = ROOT / "docs",
              lyp: Path | None = None, key_figure: str | None = None) -> Path:
     """Write docs/datasheet_<block>.md and its PNGs from the result files; return the .md path.
     ``key_figure``: the spec row plotted against temperature (default KEY_FIGURE[block])."""
     src = src or Sources.find(block)
     spec = load_spec(block, src.spec_dir)
-    chk = _load_json(src.check)
+    chk = merged_check(src)
     rows, meas = chk["rows"], chk["measurements"]
     extra = _load_json(src.sim).get("extra", {}) if src.sim else {}
     char = _load_json(src.views / "char_tr.json") if src.views and (src.views / "char_tr.json").is_file() else None

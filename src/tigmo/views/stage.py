@@ -191,10 +191,38 @@ def cli_views(args) -> None:
         raise TigmoError("; ".join(failed))
 
 
+# the release record of a block: what its datasheet is generated from, copied from build/ into
+# results/<block>/ (small JSON reports and the LEF; committed with the datasheet)
+RECORD = ("check.json", "sim.json", "layout/check_layout.json", "views/compare.json", "views/char_tr.json",
+          "views/{b}.lef")
+
+
+def release_record(block: str, root: Path = ROOT) -> Path:
+    """Copy the block's results from build/ to results/<block>/ (all of them or nothing)."""
+    src = {r: (root / "build" / block / r if not r.startswith("views/") else
+               root / "build" / "views" / block / r[len("views/"):]).with_name(r.rsplit("/", 1)[-1].format(b=block))
+           for r in RECORD}
+    missing = [str(p.relative_to(root)) for p in src.values() if not p.is_file()]
+    if missing:
+        raise TigmoError(f"{block}: cannot release, missing {', '.join(missing)} (run `make` first: full check, "
+                         "check --layout, views)")
+    out = root / "results" / block
+    if out.exists():
+        shutil.rmtree(out)
+    for r, p in src.items():
+        dst = out / r.format(b=block)
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(p, dst)
+    return out
+
+
 def cli_datasheet(args) -> None:
-    """`python -m tigmo datasheet [block]`: docs/datasheet_<block>.md and PNGs from the results."""
+    """`python -m tigmo datasheet [block] [--release]`: docs/datasheet_<block>.md and PNGs from the
+    results; with --release the results are first copied to results/<block>/ (the record)."""
     from tigmo.pdk import from_env
     from tigmo.views.datasheet import generate
     lyp = from_env().root / "libs.tech" / "klayout" / "tech" / "sky130A.lyp"
     for b in _names(args):
+        if getattr(args, "release", False):
+            print(f"{b}: release record in {release_record(b).relative_to(ROOT)}/")
         print(f"{b}: wrote {generate(b, lyp=lyp).relative_to(ROOT)}")
