@@ -20,7 +20,8 @@ signoff: size
 	$(PY) -m tigmo check cgm_bias --layout
 	$(PY) -m tigmo check bandgap --layout
 	$(PY) -m tigmo views --release
-	$(PY) -m tigmo datasheet
+	$(PY) -m tigmo datasheet --release
+	$(PY) -m tigmo signoff
 
 size: setup tools
 	$(PY) -m tigmo size
@@ -98,7 +99,7 @@ views: setup tools
 	$(PY) -m tigmo.views views $(BLOCK) --release
 
 datasheet: views
-	$(PY) -m tigmo.views datasheet $(BLOCK)
+	$(PY) -m tigmo.views datasheet $(BLOCK) --release
 
 views-test: setup tools
 	$(PY) -m pytest -q tests/test_views.py tests/test_views_datasheet.py tests/test_views_blocks.py

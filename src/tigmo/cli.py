@@ -28,6 +28,31 @@ def cmd_hand(args) -> None:
     print(report(from_env(), BUILD / "hand"))
 
 
+def cmd_signoff(args) -> None:
+    """The final sign-off table: every block's rows, schematic (full check) and extracted layout,
+    read from build/<block>/check.json and build/<block>/layout/check_layout.json."""
+    import json
+    from tigmo.check import CheckRow, all_passed, format_check
+    from tigmo.spec import blocks, load_spec
+    bad = []
+    for b in ([args.block] if args.block else blocks()):
+        spec = load_spec(b)
+        for view, f in (("schematic", BUILD / b / "check.json"), ("layout", BUILD / b / "layout" / "check_layout.json")):
+            try:
+                data = json.loads(f.read_text())
+            except (OSError, json.JSONDecodeError) as exc:
+                print(f"{b} {view}: no readable results ({exc.__class__.__name__}: {f}): FAIL")
+                bad.append(f"{b} {view}")
+                continue
+            rows = [CheckRow(**r) for r in data["rows"] if r.get("view", "schematic") == view]
+            print(format_check(spec, rows).replace(f"{b}: spec check", f"{b}: sign-off, {view} ({f.relative_to(BUILD.parent)})"))
+            if not all_passed(spec, rows):
+                bad.append(f"{b} {view}")
+    if bad:
+        raise TigmoError("sign-off FAILED: " + ", ".join(bad))
+    print("sign-off: PASS (every row of every block, schematic and extracted layout)")
+
+
 def _block_entry(module: str, fn: str):
     """Verbs implemented per block: tigmo.blocks.<block>.<module>.<fn>(args)."""
     def run(args) -> None:
@@ -51,6 +76,7 @@ VERBS = {
     "tools": (cmd_tools, "check that ngspice 45, magic, netgen, klayout, openvaf and sky130A are present"),
     "hand": (cmd_hand, "print the hand-analysis report (reference equations, simulated pnp V_EB)"),
     "spec": (cmd_spec, "print the specification table: figure | brief | limit in force | reason"),
+    "signoff": (cmd_signoff, "print the final sign-off table from the check results (schematic and layout)"),
     "size": (_block_entry("size", "main"), "size a block from its spec and the gm/ID tables"),
     "sim": (_block_entry("check", "sim"), "run a block's benches and write results/JSON"),
     "check": (_block_entry("check", "main"), "run the benches and print the spec check"),
