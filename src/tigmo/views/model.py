@@ -132,7 +132,10 @@ def startup_deck(block: str, outs: tuple[Output, ...], dut: str, lib: str | None
     """The start-up part of `<block>_tb-char`: a 0 V ramp with uic at T0; it also writes the
     final (running) state to ``raw`` (ASCII), whose node voltages seed the other parts."""
     L = _head(block, "startup", outs, dut, lib, osdi)
-    L += [f"set temp = {T0:g}", f"alter @vdd[pwl] = [ 0 0 {RAMP:g} {V0:g} ]",
+    # Gear integration: the trapezoidal rule rings on a current output (alternate steps +-1.4 %
+    # around the settled value of cgm_bias's ibn, never inside the 1 % band); the blocks' own
+    # start-up benches use Gear for the same reason
+    L += [f"set temp = {T0:g}", f"alter @vdd[pwl] = [ 0 0 {RAMP:g} {V0:g} ]", "option method=gear",
           f"tran {min(RAMP / 20, 0.1e-6):g} {RAMP + T_WINDOW:g} uic", "let tt = time", "echo @@ tr_t $&tt",
           "let tv = v(vdd)", "echo @@ tr_vdd $&tv", "let tr_idd = -i(vdd)", "echo @@ tr_idd $&tr_idd"]
     for o in outs:
