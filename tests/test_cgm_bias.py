@@ -147,3 +147,16 @@ def test_failed_simulation_is_a_failed_row_with_its_reason(pdk, sized, tmp_path)
     assert all(any("cgm_bias_tb-dc_tt" in e for e in r.errors) for r in rows)
     assert not all_passed(load_spec("cgm_bias"), rows)
     assert all(math.isnan(m["value"]) for m in meas)
+
+
+def test_prelayout_estimates_go_to_bench_copies_only(sized):
+    """The n-well estimate is a bench element: added before .ends of a copy, never in the cell."""
+    from tigmo.blocks.cgm_bias.netlist import with_estimates
+    p, _ = sized
+    text = netlist(p)
+    assert "cpar" not in text
+    out = with_estimates(text, {"s15": p.c_s15})
+    assert re.search(r"^cpar_s15 s15 vss \S+\n\.ends cgm_bias$", out, re.M)
+    assert with_estimates(text, None) == text
+    with pytest.raises(Exception, match="no '.ends cgm_bias'"):
+        with_estimates(text.replace(".ends cgm_bias", ""), {"s15": p.c_s15})

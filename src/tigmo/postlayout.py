@@ -334,6 +334,8 @@ def run(block: str, args, sign_off: bool = True) -> dict:
     print(f"{block}: benches on the extracted netlist ...", file=sys.stderr, flush=True)
     meas_l, extra_l = chk.measure(text, pdk, wd / "layout", plan, progress=chk._progress, **kw)
     print(f"{block}: the same benches on the schematic ...", file=sys.stderr, flush=True)
+    if hasattr(chk, "estimates_from_sizing"):  # pre-layout parasitic estimates: schematic view only
+        kw["estimates"] = chk.estimates_from_sizing()
     meas_s, extra_s = chk.measure(sch_text, pdk, wd / "schematic", plan, progress=chk._progress, **kw)
     meas = [dict(m, view="schematic") for m in meas_s] + [dict(m, view="layout") for m in meas_l]
     rows = check(spec, meas)

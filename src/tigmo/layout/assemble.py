@@ -931,14 +931,10 @@ def build(sch: Schematic, fp: Floorplan, tech: Tech = SKY130) -> Built:
 def lvs_reference(sch: Schematic, dummies: list[Device]) -> str:
     """The sized schematic as LVS compares it: the layout's dummies (every terminal on one
     net) added, and xhigh_po segments at the kit's fixed widths under the kit's fixed-width
-    name (``..._0p35 l=``), which the kit defines as the same device (rescap models). Plain C
-    elements (a block's pre-layout parasitic estimates for its benches, e.g. cgm_bias's
-    cpar_s15) are not devices of the layout and are left out."""
+    name (``..._0p35 l=``), which the kit defines as the same device (rescap models)."""
     out = []
     for line in sch.text.splitlines():
         words = line.split()
-        if words and words[0][:1] in "cC":
-            continue
         if words and words[0][:1] in "xX" and any(w.startswith("sky130_fd_pr__res_xhigh_po") for w in words):
             mi = next(i for i, w in enumerate(words) if w.startswith("sky130_"))
             params = dict(kv.split("=", 1) for kv in words[mi + 1:])

@@ -32,10 +32,6 @@ xrb_{{ k + 1 }} {{ "vdd" if k == 0 else "rb_" ~ k }} {{ "s15" if k == p.rb.n - 1
 {{- mos("a_n2", p.load, "vn", "d1", "vss", "vss") }}
 xcc vn b {{ models.cc }} w={{ p.cc.w }} l={{ p.cc.l }}
 xcca vn a {{ models.cc }} w={{ p.cca.w }} l={{ p.cca.l }}
-* cpar_s15: the pre-layout estimate of Q15's n-well capacitance to the substrate, so that the
-* schematic benches see the current the Cca share above balances. Not a device: LVS ignores it and the
-* extracted netlist has the real one in its place
-cpar_s15 s15 vss {{ "%.4g" % p.c_s15 }}
 * start-up (000:101): Q8, Q8A and Q8C pull s low in any wrong state: Q8 (gate b, s to vn) while
 * b - vn > Vt, i.e. Q15's drain has risen towards vdd because the loop current is too small for the
 * amplifier (zero state, starved few-nA state); Q8A (gate a, s to b) while a - b > Vt, i.e. Q14's

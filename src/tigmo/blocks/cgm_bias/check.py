@@ -29,7 +29,7 @@ from pathlib import Path
 
 from tigmo import TigmoError
 from tigmo.bench import SHORT, histogram_png, mc_stats, tian_control
-from tigmo.blocks.cgm_bias.netlist import instances, probe
+from tigmo.blocks.cgm_bias.netlist import instances, probe, with_estimates
 from tigmo.check import block_main
 from tigmo.pdk import NFET, PFET, Pdk
 from tigmo.spec import Spec, load_spec
@@ -96,6 +96,14 @@ def nodeset(hints: dict | None, vdd: float = 1.8) -> str:
         return ""
     return ".nodeset " + " ".join(f"v(x1.{k})={v + (vdd - 1.8 if k in TRACKS_VDD else 0.0):.3f}"
                                   for k, v in sorted(hints.items()))
+
+
+def estimates_from_sizing(outdir: Path = BUILD) -> dict | None:
+    """The sizing's pre-layout parasitic estimates {net: farads} for the schematic benches."""
+    f = outdir / "sizing.json"
+    if not f.is_file():
+        return None
+    return {"s15": json.loads(f.read_text())["params"]["c_s15"]}
 
 
 def hints_from_sizing(outdir: Path = BUILD) -> dict | None:
@@ -176,12 +184,14 @@ def _m(fig, val, corner, t, v, err=None, **tag):
 
 
 def measure(text: str, pdk: Pdk, wd: Path, plan: Plan, progress=None,
-            hints: dict | None = None, benches=BENCH_NAMES) -> tuple[list[dict], dict]:
+            hints: dict | None = None, benches=BENCH_NAMES, estimates: dict | None = None) -> tuple[list[dict], dict]:
     """Run the benches (all by default; a subset of BENCH_NAMES for a quick look) on the netlist
     `text`; return (measurements for tigmo.check, extras). hints: predicted node voltages for
     the Newton starting guess (sizing.json's report). A bench left out gives no measurements;
-    t_startup needs dc (its stuck-state reference)."""
+    t_startup needs dc (its stuck-state reference). estimates: pre-layout parasitics {net: F}
+    added to the bench copies (schematic view only; `estimates_from_sizing`)."""
     t0 = time.monotonic()
+    text = with_estimates(text, estimates)
     bad = [b for b in benches if b not in BENCH_NAMES]
     if bad:
         raise TigmoError(f"unknown bench '{bad[0]}' (known: {', '.join(BENCH_NAMES)})")
@@ -322,7 +332,8 @@ def sim(args, quiet: bool = False):
     print(f"cgm_bias: {sum(len(p) for p in plan.groups.values())} corner points in {len(plan.groups)} corners, "
           f"{plan.mc} Monte Carlo samples", file=sys.stderr, flush=True)
     _T0[0] = time.monotonic()
-    meas, extra = measure(text, from_env(), BUILD / "sim", plan, progress=_progress, hints=hints_from_sizing())
+    meas, extra = measure(text, from_env(), BUILD / "sim", plan, progress=_progress, hints=hints_from_sizing(),
+                          estimates=estimates_from_sizing())
     extra["pictures"] = [str(p) for p in pictures(extra, spec, BUILD)]
     BUILD.mkdir(parents=True, exist_ok=True)
     (BUILD / "sim.json").write_text(json.dumps({"measurements": meas, "extra": extra}, indent=1, default=float))

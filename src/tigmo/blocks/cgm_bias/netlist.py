@@ -60,3 +60,17 @@ def probe(text: str, where: str) -> str:
     if not re.search(rf"^\.ends {SUBCKT}\s*$", text, re.M):
         raise TigmoError("probe: the netlist has no '.ends cgm_bias'")
     return re.sub(rf"^\.ends {SUBCKT}\s*$", src.replace("\\", r"\\") + f".ends {SUBCKT}", text, flags=re.M)
+
+
+def with_estimates(text: str, estimates: dict | None) -> str:
+    """A bench copy of the netlist with the pre-layout parasitic estimates {net: farads} as
+    capacitors to vss (cpar_<net>), so that the schematic benches see what the layout will add
+    (Q15's n-well, docs/cgm_bias.md). Never in the cell's own netlist (no ideal element there);
+    the extracted netlist has the real ones instead."""
+    if not estimates:
+        return text
+    lines = "".join(f"cpar_{net} {net} vss {c:.4g}\n" for net, c in sorted(estimates.items()))
+    if not re.search(rf"^\.ends {SUBCKT}\s*$", text, re.M):
+        raise TigmoError("estimates: the netlist has no '.ends cgm_bias'")
+    return re.sub(rf"^\.ends {SUBCKT}\s*$", lines + f".ends {SUBCKT}", text, flags=re.M)
+
