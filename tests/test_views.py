@@ -4,6 +4,7 @@ import json
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tigmo import TigmoError
@@ -171,6 +172,9 @@ def test_model_check_fails_on_a_wrong_model(built, tmp_path):
     r, d = built
     p = json.loads((d / "fit.json").read_text())
     p["outputs"][0]["coef"]["c10"] *= 1.5  # a wrong temperature coefficient
+    # and a wrong supply coupling on iout: a Q = 5 resonance at 20 kHz, 10 x the DC slope in the band
+    iout = p["outputs"][1]
+    iout.update(coupling="biquad", fp=20e3, q=5.0, k1=0.0, k2=2 * iout["a0"])
     va = tmp_path / "views_ref_va.va"
     va.write_text(model.render_va(p, NAMES))
     osdi = model.compile_va(va)
@@ -178,6 +182,8 @@ def test_model_check_fails_on_a_wrong_model(built, tmp_path):
                             tmp_path / "run", lib=False, osdi=osdi.resolve())
     rows = model.compare(r["tr"], vm)
     assert not next(x for x in rows if x["quantity"] == "vout (T, VDD)")["passed"]
+    assert not next(x for x in rows if x["quantity"] == "iout supply transfer 10 Hz-100 kHz")["passed"]
+    assert next(x for x in rows if x["quantity"] == "isnk supply transfer 10 Hz-100 kHz")["passed"]
 
 
 @needs_openvaf
@@ -194,3 +200,69 @@ def test_settle_time():
     assert model.settle_time(t, [0, 0.5, 0.9, 0.995, 1.0, 1.0], 1.0, 1) == 2
     assert model.settle_time(t, [1.0] * 6, 1.0, 0) == 0
     assert model.settle_time(t, [0, 0, 0, 0, 0, 0.5], 1.0, 0) != model.settle_time(t, [0] * 5 + [1], 1.0, 0)
+
+
+# ---- supply-coupling fit (no simulator) ------------------------------------------------------------
+F_AC = np.logspace(1, 7, 61)  # the characterisation's `ac dec 10 10 10meg`
+
+
+def _biquad(f, a0, c1, c2, fp, q):
+    s, wp = 2j * np.pi * np.asarray(f), 2 * np.pi * fp
+    return a0 + (c1 * s + c2 * s * s) / (1 + s / (q * wp) + (s / wp) ** 2)
+
+
+def test_coupling_fit_picks_one_pole_for_a_one_pole_transfer():
+    a0, a1, fp = -5e-4, 0.04, 60e3  # as the bandgap's vref: a small slope and a high-pass above it
+    x = 1j * F_AC / fp
+    c = model._transfer_fit(F_AC, a0 + a1 * x / (1 + x), a0)
+    assert c["coupling"] == "one-pole" and c["q"] is None and c["k2"] == 0 and c["c2"] == 0
+    assert c["fp"] == pytest.approx(fp, rel=0.03) and c["k1"] == pytest.approx(a1, rel=0.03)
+    assert c["transfer_fit_db"] < 0.2 and c["transfer_fit_db_1k"] < 0.1
+    assert c["fits"]["biquad"]["err_band_db"] >= 0  # both forms are recorded
+
+
+def test_coupling_fit_picks_the_biquad_for_a_two_pole_transfer():
+    # as cgm_bias's ibn: a Miller loop's capacitive supply injection, flat -1.3e-10 A/V, a
+    # near-cancellation around 1 kHz (c1 s against a0), ~f^2 to a peak at the crossover (130 kHz)
+    a0, fp, q = -1.33e-10, 130e3, 1.2
+    wp = 2 * np.pi * fp
+    c1, c2 = 2e-14, 2.1e-7 / (q * wp ** 2)  # peak ~ |c2| wp^2 Q = 2.1e-7 A/V
+    h = _biquad(F_AC, a0, c1, c2, fp, q)
+    c = model._transfer_fit(F_AC, h, a0)
+    assert c["fits"]["one_pole"]["err_band_db"] > model.TOL["psrr_db_band"]  # one pole cannot
+    assert c["coupling"] == "biquad"
+    assert c["transfer_fit_db"] < 0.5 and c["transfer_fit_db_1k"] < 0.5
+    assert c["fp"] == pytest.approx(fp, rel=0.1) and c["q"] == pytest.approx(q, rel=0.15)
+    assert c["c2"] == pytest.approx(c2, rel=0.15)
+    # the record's c1, c2 and the normalised k1, k2 describe the same transfer, as the template draws it
+    band = F_AC <= model.F_BAND * 1.001
+    got = model.coupling_h(c, a0, F_AC[band])
+    assert np.max(np.abs(20 * np.log10(np.abs(got / h[band])))) == pytest.approx(c["transfer_fit_db"])
+    assert np.allclose(got, _biquad(F_AC[band], a0, c["c1"], c["c2"], c["fp"], c["q"]))
+
+
+def test_coupling_fit_reports_a_transfer_it_cannot_hold():
+    # a planted wrong transfer: two sharp resonances in the band (fourth order); neither form meets
+    # the tolerance and the fit says so (the model check then fails on it)
+    a0 = 1e-10
+    h = _biquad(F_AC, a0, 0, 2e-8 / (2 * np.pi * 3e3) ** 2, 3e3, 20) + _biquad(F_AC, 0, 0, 5e-8 / (2 * np.pi * 40e3) ** 2, 40e3, 20)
+    c = model._transfer_fit(F_AC, h, a0)
+    assert c["transfer_fit_db"] > model.TOL["psrr_db_band"] or c["transfer_fit_db_1k"] > model.TOL["psrr_db_1k"]
+
+
+def test_rendered_model_carries_the_fitted_coupling():
+    """The template's state-space biquad: one pole as q = 1, b2 = 0; every number from the record."""
+    outs = [dict(pin="a", kind="i", ref="vdd", what="", unit="A", load_text="held at 0.9 V",
+                 coef={k: 0.0 for k in model.COEFS}, coupling="biquad", fp=1.25e5, q=0.8, k1=-3e-8,
+                 k2=-2e-7, c1=-3.8e-14, c2=-3.2e-19),
+            dict(pin="b", kind="v", ref="", what="", unit="V", load_text="1e+07 Mohm to vss",
+                 coef={k: 0.0 for k in model.COEFS}, coupling="one-pole", fp=7e4, q=None, k1=0.04, k2=0.0,
+                 c1=9e-8, c2=0.0)]
+    p = dict(block="x", outputs=outs, iq={k: 0.0 for k in model.COEFS}, von=1.5, vw=0.01, tau=1e-6)
+    text = model.render_va(p, ["vdd", "vss", "a", "b"])
+    for line in ("a_fp = 125000;", "a_q = 0.8;", "a_b2 = 1;", "a_k1 = -3e-08;", "a_k2 = -2e-07;",
+                 "b_fp = 70000;", "b_q = 1;", "b_b2 = 0;", "b_k1 = 0.04;", "b_k2 = 0;"):
+        assert f"parameter real {line}" in text, line
+    code = "\n".join(l.split("//")[0] for l in text.splitlines())
+    assert "laplace" not in code and "ddt(V(u_a))" in code  # OpenVAF has no laplace_*
+    assert "a: biquad" in text and "b: one-pole" in text

@@ -1,7 +1,8 @@
 """Views of the real blocks, against the blocks' own files (skipped until a block's stage has run):
 - the xschem-netlisted symbol bench simulates as the block's netlist (ngspice, tt);
 - the Verilog-A model, fitted from the block's characterisation, matches it over temperature and
-  supply within model.TOL, and that characterisation agrees with the block's check.json;
+  supply within model.TOL (its supply coupling one pole where that meets TOL, else a biquad), and
+  that characterisation agrees with the block's check.json;
 - the LEF abstract reads back equal to the block's GDS."""
 import json
 from pathlib import Path
@@ -60,6 +61,15 @@ def test_veriloga_matches_transistor_level(block, reports):
     assert "model_error" not in rep, rep.get("model_error")
     bad = [r for r in rep["model_compare"] if not r["passed"]]
     assert bad == [], model.format_compare(block, rep["model_compare"])
+    # the supply coupling: one pole where that meets the tolerances, else the biquad; the record
+    # keeps both forms' errors and the chosen one's
+    fit = json.loads((BUILD / "views" / block / "fit.json").read_text())
+    for o in fit["outputs"]:
+        one = o["fits"]["one_pole"]
+        one_ok = one["err_band_db"] <= model.TOL["psrr_db_band"] and one["err_1k_db"] <= model.TOL["psrr_db_1k"]
+        assert o["coupling"] == ("one-pole" if one_ok else "biquad"), (o["pin"], o["fits"])
+        assert o["transfer_fit_db"] <= model.TOL["psrr_db_band"] and o["transfer_fit_db_1k"] <= model.TOL["psrr_db_1k"]
+        assert (o["q"] is None and o["c2"] == 0) if o["coupling"] == "one-pole" else o["q"] > 0
 
 
 @pytest.mark.parametrize("block", MODEL_BLOCKS)

@@ -4,8 +4,11 @@
    each output over temperature x supply (op), a supply sweep from 0 V (turn-on), the AC transfer
    from vdd to each output (PSRR with its pole) and a start-up transient from a 0 V ramp.
 2. ``fit``: least squares of each output and of the quiescent supply current to a cubic in
-   temperature with a quadratic supply term, the turn-on (von, vw), the start-up lag and the
-   supply-coupling pole. Every number comes from the characterisation record.
+   temperature and supply (degrees NT, NV), the turn-on (von, vw), the start-up lag and each
+   output's supply coupling H(s) = a0 + (c1 s + c2 s^2) / (1 + s/(Q wp) + s^2/wp^2) up to F_BAND
+   (a0: the DC surface's small-signal slope; the one-pole form a0 + a1 (s/wp)/(1 + s/wp) where it
+   meets TOL, else the biquad, e.g. a Miller loop's capacitive supply injection). Every number
+   comes from the characterisation record.
 3. ``render_va`` (veriloga/behavioural.va.j2, StrictUndefined) and ``compile_va`` (OpenVAF).
 4. ``characterise`` again with the compiled model in place of the netlist (``pre_osdi``), the
    same bench and loads, and ``compare`` the two records within ``TOL``.
@@ -38,8 +41,10 @@ RAMP = 1e-6  # s, vdd ramp from 0 V of the start-up transient
 T_WINDOW = 100e-6  # s simulated after the ramp
 AC_F = (10.0, 10e6)
 VON_BELOW, VW_OFF = 0.05, 0.01  # V: the model's turn-off, 50 mV under the last supply that holds
-F_BAND = 100e3  # Hz, the supply coupling is fitted and held up to here (one pole; above it the
-# blocks' transfer has more poles and zeros than the model)
+F_BAND = 100e3  # Hz, the supply coupling is fitted and held up to here (one pole, or a biquad where
+# one pole does not meet TOL; above it the blocks' transfer has more poles and zeros than the model)
+FP_GRID = np.logspace(0, 8, 321)  # Hz, the supply coupling's pole (natural frequency) is searched here
+Q_GRID = np.logspace(-1.5, 1.5, 61)  # and the biquad's Q here
 SWEEP_STEP = 0.05  # V, turn-on sweep
 RSHUNT = ".option rshunt=1e12"  # as the blocks' benches: 1 pA/V to ground keeps every node defined
 # ngspice's default RELTOL (1e-3) gave sub-mV steps in the bandgap's Vref(T, VDD) and accepted false
@@ -408,14 +413,23 @@ def _turn_off(sweep_v, sweep_y, y_low: float) -> float:
     return float(low)
 
 
-def _transfer_fit(f, h, a0: float) -> tuple[float, float, float]:
-    """Fit H(f) = a0 + a1 (j f/fp) / (1 + j f/fp) to the measured complex transfer (log-magnitude
-    error up to F_BAND); returns a1, fp and the worst dB error."""
-    f, h = np.asarray(f), np.asarray(h)
+def _band(f, h):
+    f, h = np.asarray(f, dtype=float), np.asarray(h, dtype=complex)
     sel = f <= F_BAND * 1.001
-    f, h = f[sel], h[sel]
+    return f[sel], h[sel]
+
+
+def _db_err(m, h) -> np.ndarray:
+    """|dB(m) - dB(h)| along the last axis's points (m broadcast against h)."""
+    return np.abs(20 * np.log10(np.maximum(np.abs(m), 1e-30) / np.maximum(np.abs(h), 1e-30)))
+
+
+def _one_pole_fit(f, h, a0: float) -> tuple[float, float, float]:
+    """Fit H(f) = a0 + a1 (j f/fp) / (1 + j f/fp) to the measured complex transfer (log-magnitude
+    error up to F_BAND, minimax over fp); returns a1, fp and the worst dB error."""
+    f, h = _band(f, h)
     best = None
-    for fp in np.logspace(0, 8, 321):
+    for fp in FP_GRID:
         s = 1j * f / fp
         g = s / (1 + s)
         # linear least squares in a1 on the complex data, relative weighting
@@ -423,11 +437,78 @@ def _transfer_fit(f, h, a0: float) -> tuple[float, float, float]:
         num = np.real(np.sum(np.conj(g * w) * (h - a0) * w))
         den = np.real(np.sum(np.abs(g * w) ** 2))
         a1 = num / den if den > 0 else 0.0
-        m = a0 + a1 * g
-        err = np.max(np.abs(20 * np.log10(np.maximum(np.abs(m), 1e-30) / np.maximum(np.abs(h), 1e-30))))
+        err = float(np.max(_db_err(a0 + a1 * g, h)))
         if best is None or err < best[2]:
-            best = (float(a1), float(fp), float(err))
+            best = (float(a1), float(fp), err)
     return best
+
+
+def _biquad_fit(f, h, a0: float) -> tuple[float, float, float, float, float]:
+    """Fit H = a0 + (k1 x + k2 x^2) / (1 + x/Q + x^2), x = j f/fp, up to F_BAND: a grid over fp and
+    Q, at each point linear least squares in the real k1, k2 on the complex data with relative
+    weighting; the point taken is the one whose worst dB errors, in the band and at 1 kHz, are the
+    smallest fractions of their tolerances. Returns k1, k2, fp, Q and that normalised error."""
+    f, h = _band(f, h)
+    w = 1 / np.maximum(np.abs(h), 1e-30)
+    r = (h - a0) * w
+    k1k = int(np.argmin(np.abs(f - 1e3)))
+    x = 1j * f[None, None, :] / FP_GRID[:, None, None]
+    q = Q_GRID[None, :, None]
+    d = 1 + x / q + x * x
+    g1, g2 = x / d * w, x * x / d * w
+    # the 2 x 2 real normal equations, solved at every (fp, Q) at once
+    a11 = np.sum(np.abs(g1) ** 2, -1)
+    a22 = np.sum(np.abs(g2) ** 2, -1)
+    a12 = np.real(np.sum(np.conj(g1) * g2, -1))
+    b1 = np.real(np.sum(np.conj(g1) * r, -1))
+    b2 = np.real(np.sum(np.conj(g2) * r, -1))
+    det = a11 * a22 - a12 ** 2
+    ok = np.abs(det) > 1e-12 * np.maximum(a11 * a22, 1e-300)
+    det = np.where(ok, det, 1.0)
+    k1 = np.where(ok, (b1 * a22 - b2 * a12) / det, 0.0)
+    k2 = np.where(ok, (a11 * b2 - a12 * b1) / det, 0.0)
+    m = a0 + (k1[..., None] * x + k2[..., None] * x * x) / d
+    e = _db_err(m, h[None, None, :])
+    score = np.maximum(e.max(-1) / TOL["psrr_db_band"], e[..., k1k] / TOL["psrr_db_1k"])
+    i, j = np.unravel_index(int(np.argmin(score)), score.shape)
+    return float(k1[i, j]), float(k2[i, j]), float(FP_GRID[i]), float(Q_GRID[j]), float(score[i, j])
+
+
+def _transfer_errors(f, h, model_h) -> tuple[float, float]:
+    """Worst dB error of a model transfer in the band and at 1 kHz (the compare rows' measures)."""
+    f, h = _band(f, h)
+    e = _db_err(np.asarray(model_h)[: len(f)], h)
+    return float(e.max()), float(e[int(np.argmin(np.abs(f - 1e3)))])
+
+
+def coupling_h(c: dict, a0: float, f) -> np.ndarray:
+    """The model's supply transfer a0 + (k1 x + k2 x^2) / (1 + x/q + b2 x^2), x = j f/fp, from an
+    output's fit record (one-pole: q = 1, b2 = 0, k2 = 0)."""
+    x = 1j * np.asarray(f, dtype=float) / c["fp"]
+    q, b2 = (c["q"], 1.0) if c["coupling"] == "biquad" else (1.0, 0.0)
+    return a0 + (c["k1"] * x + c["k2"] * x * x) / (1 + x / q + b2 * x * x)
+
+
+def _transfer_fit(f, h, a0: float) -> dict:
+    """The supply coupling of an output, above its small-signal slope a0 (each up to F_BAND):
+    the one-pole form a0 + a1 x/(1 + x) when it meets the tolerances of the supply-transfer checks
+    (TOL psrr_db_band, psrr_db_1k), else the biquad a0 + (k1 x + k2 x^2)/(1 + x/Q + x^2), x = j f/fp
+    (the one-pole form is its case b2 = 0, Q = 1: 1 + x in the denominator). Both forms' errors are
+    kept in the record."""
+    a1, fp1, _ = _one_pole_fit(f, h, a0)
+    one = dict(coupling="one-pole", fp=fp1, q=None, k1=a1, k2=0.0)
+    e1 = _transfer_errors(f, h, coupling_h(one, a0, _band(f, h)[0]))
+    rec = dict(one_pole=dict(a1=a1, fp=fp1, err_band_db=e1[0], err_1k_db=e1[1]))
+    k1, k2, fpb, q, _ = _biquad_fit(f, h, a0)
+    bq = dict(coupling="biquad", fp=fpb, q=q, k1=k1, k2=k2)
+    e2 = _transfer_errors(f, h, coupling_h(bq, a0, _band(f, h)[0]))
+    rec["biquad"] = dict(k1=k1, k2=k2, fp=fpb, q=q, err_band_db=e2[0], err_1k_db=e2[1])
+    one_ok = e1[0] <= TOL["psrr_db_band"] and e1[1] <= TOL["psrr_db_1k"]
+    pick, err = (one, e1) if one_ok or max(e1[0] / TOL["psrr_db_band"], e1[1] / TOL["psrr_db_1k"]) <= \
+        max(e2[0] / TOL["psrr_db_band"], e2[1] / TOL["psrr_db_1k"]) else (bq, e2)
+    w = 2 * math.pi * pick["fp"]
+    return dict(pick, a0=a0, c1=pick["k1"] / w, c2=pick["k2"] / w ** 2, transfer_fit_db=err[0],
+                transfer_fit_db_1k=err[1], fits=rec)
 
 
 def fit(rec: dict) -> dict:
@@ -459,9 +540,8 @@ def fit(rec: dict) -> dict:
             _check_residual(o.pin, r, where, abs(coef["c00"]), TOL["i_rel"] / 2, "A")
         if o.kind == "i" and o.ref == "vdd":
             iq -= np.array(rec["op"][o.pin], dtype=float)
-        a1, fp, err = _transfer_fit(rec["ac"]["f"], h, a0)
-        p["outputs"].append(dict(asdict(o), unit=o.unit, load_text=o.load_text, coef=coef, a1=a1, fp=fp,
-                                 transfer_fit_db=err))
+        p["outputs"].append(dict(asdict(o), unit=o.unit, load_text=o.load_text, coef=coef,
+                                 **_transfer_fit(rec["ac"]["f"], h, a0)))
     p["iq"], p["residual"]["iq"], where = _fit_surface(iq.tolist(), temps, vdds, en)
     _check_residual("quiescent supply current", p["residual"]["iq"], where, abs(p["iq"]["c00"]),
                     TOL["i_rel"] / 2, "A")
@@ -481,6 +561,8 @@ def render_va(params: dict, pins: list[str], fit_file: str = "fit.json") -> str:
     name = f"{params['block']}_va"
     for o in params["outputs"]:
         o["expr"] = poly_expr(o["pin"])
+        # the coupling's denominator 1 + x/q + b2 x^2: the one-pole form is q = 1, b2 = 0
+        o["q_va"], o["b2_va"] = (o["q"], 1.0) if o["coupling"] == "biquad" else (1.0, 0.0)
     return render(TEMPLATE.read_text(), iq_expr=poly_expr("iq"), name=name, block=params["block"], pins=pins, vdd="vdd", vss="vss",
                   outputs=params["outputs"], iq=params["iq"], von=params["von"], vw=params["vw"],
                   tau=params["tau"], t0=f"{T0:g}", v0=f"{V0:g}",
