@@ -28,6 +28,12 @@ python -m tigmo hand                # hand-analysis report (reference equations 
 python -m tigmo spec [block]        # figure | brief | limit in force | reason
 python -m tigmo size <block>        # sizing from the spec and the gm/ID tables
 python -m tigmo check <block> [--short]   # benches -> spec check table
+python -m tigmo layout <block>      # layout, DRC (KLayout + Magic), LVS, rings, symmetry
+python -m tigmo check <block> --layout    # extracted vs schematic, side by side
+python -m tigmo views <block> --release   # xschem symbol, LEF, Verilog-A (+ their proofs)
+python -m tigmo datasheet <block> --release   # record results/<block>/, write docs/datasheet_<block>.md
+python -m tigmo signoff             # the final sign-off table (both blocks, both views)
+python -m tigmo faults              # the planted-fault campaign
 ```
 (run inside the venv with `PYTHONPATH=src`, as the Makefile does).
 
@@ -60,15 +66,23 @@ average 4-13 during the runs):
   carry 12.3 % more than four 1 um fingers (ss, L = 1 um).
 
 ## Block status (measured; details, conditions and plots in docs/)
-- `bandgap` (docs/bandgap.md): full check over tt/ss/ff/sf/fs x -40/27/125 C x 1.62/1.8/1.98 V
-  with 300 Monte Carlo runs (seed 20261216) passes every frozen row. Worst: Vref mean - 3 sigma
-  1.21755 V (tt 27 C 1.8 V, margin 14.8 mV), drift 30.5 ppm/C (ss, 1.62 V), supply current
-  3.54 uA (ff 125 C 1.98 V), start-up 30.2 us (ss 125 C 1.62 V), PSRR at 1 kHz 49.7 dB
-  (fs 125 C 1.62 V), phase margin 63.7 deg. Layout DRC/LVS clean (docs/bandgap.md, Layout).
-- `cgm_bias` (docs/cgm_bias.md): NOT signed off. At the short corners gm*RB, current, PM and
-  the positive-feedback gain pass, but PSRR at 1 kHz (32.4 dB at ss 125 C 1.62 V) and start-up
-  (zero state held at ff -40 C) fail; the test marks the short check as an expected failure
-  (strict, so a pass is noticed). Layout DRC/LVS clean at 12,405 um2 (goal 5,000).
+Both blocks are signed off: the full check (tt/ss/ff/sf/fs x -40/27/125 C x 1.62/1.8/1.98 V,
+Monte Carlo 300, seed 20261216) and the post-layout check (extracted layout at tt 27 C 1.8 V,
+ss 125 C 1.62 V, ff -40 C 1.98 V, Monte Carlo 30) pass every frozen row; DRC (KLayout and Magic)
+0, LVS match. Datasheets: docs/datasheet_bandgap.md, docs/datasheet_cgm_bias.md (generated from
+the release record in results/<block>/).
+- `bandgap` (docs/bandgap.md): worst Vref mean - 3 sigma 1.21755 V (tt 27 C 1.8 V, margin
+  14.8 mV), drift 30.5 ppm/C (ss, 1.62 V), supply current 3.54 uA (ff 125 C 1.98 V), start-up
+  30.2 us (ss 125 C 1.62 V), PSRR at 1 kHz 49.7 dB (fs 125 C 1.62 V), phase margin 63.7 deg
+  (ff 125 C 1.8 V). Extracted: PSRR 50.1 dB, PM 59.9 deg, start-up 36.4 us worst (ss 125 C
+  1.62 V). Area 40,456 um2 (goal 20,000: missed).
+- `cgm_bias` (docs/cgm_bias.md): current 737 nA typ, 1.058 uA worst (ss 125 C 1.98 V); gm*RB
+  1.017-1.033 over the 45 points, Monte Carlo 300 3-sigma 0.974-1.074; start-up 28.9 us worst
+  (ff -40 C 1.98 V, zero state held); PSRR at 1 kHz 42.5 dB worst (ss 125 C 1.62 V, margin
+  2.5 dB); PM 51.3 deg worst (ss -40 C 1.98 V); positive-feedback gain 0.660 (MC +3 sigma).
+  Extracted: PSRR 42.2 dB, PM 47.6 deg, start-up 41.6 us worst. Thin margins (PSRR 2.2 dB, PM
+  2.6 deg after extraction) come from 1.62 V headroom under pfet_01v8's 1.0-1.1 V threshold.
+  Area 12,910 um2 (goal 5,000: missed).
 
 ## Measured figures
 Only figures measured on this machine, with their corner, temperature and supply, appear here

@@ -210,61 +210,58 @@ cannot run fails every row with the deck's one-line reason.
   floorplan change that moves it changes the balance (post-layout check shows it).
 - Sizing uses only the tt tables; corner headroom is checked by simulation, not by the sizer.
 
-## Layout (section written by the layout session; the rest of this file is the block's)
+## Layout
 
 `python -m tigmo layout cgm_bias` draws the cell from build/cgm_bias/cgm_bias.spice with the
 floorplan in `src/tigmo/blocks/cgm_bias/layout.py` (how it is built: docs/layout.md, "Whole
 blocks"); `python -m tigmo check cgm_bias --layout` extracts it and runs this block's benches on
-the schematic and on the extracted netlist side by side. Figures below: sizing of 16 Dec 03:27
-(commit a92ee3a); the sizing was still moving, the floorplan follows it without edits.
+the schematic and on the extracted netlist side by side. Figures below: sizing and floorplan of
+commit 81cd9c3.
 
-Floorplan, bottom to top: the n-MOS section (Q12 : Q13, four two-gate columns each, split into
-single gates 8 + 8 in a 4 x 4 common centroid; every other n-MOS, the cascode-bias stacks of
-nine 20 um gates, the output mirror NR / ON, the 16-finger cascodes NRC / ONC, the amplifier's
-load and the start-up switches, poured into rows of up to 105 um), with the RB bank beside it
-(7 segments and 2 dummies, Cc and Cca over the bodies on a met1 substrate shield); Q15 in an
-n-well on its source s15 and the amplifier's input pair in an n-well on tail; the vdd n-well
-(Q14, OP, PN, Q9, QS, the 7-gate tail and the bias stacks poured into rows) with the two
-output cascodes beside it, each in an n-well on its own source (po, pn).
+Floorplan (the router starts every track at the spine columns on the left, so the loop nets
+are kept there): bottom, the n-MOS section: Q12 : Q13 as whole two-gate units, two per row, in
+common centroid (no routed inner nodes beside vn, a and b); the amplifier's load and the
+start-up senses on vn first in the flow of every other n-MOS (cascode-bias stacks, the output
+mirror NR / ON, the 16-finger cascodes NRC / ONC, the inverter and the kick), with the RB bank
+(7 segments and 2 dummies, tightest pitch) beside it. Middle, left to right: Q15 in an n-well on
+its source s15 (one 20 um gate per row), the amplifier's input pair in an n-well on tail, then
+Cc and Cca as caps of their own. Top: the vdd n-well (Q14, OP, PN, Q9, KP, the 7-gate tail and
+the bias stacks, poured into rows) with the two output cascodes beside it, each in an n-well on
+its own source (po, pn).
 
 Sign-off: KLayout sky130A_mr.drc 0 items, Magic drc(full) 0 errors, LVS "Circuits match
-uniquely" (pins vdd vss ibn ibp matched, no property errors), rings and symmetry pass.
-Bounding box (-8.65, -0.50) - (136.58, 84.93) um, 145.2 x 85.4 um = 12 405 um2 against the
-5 000 um2 goal: the sizing has 33 gates of L = 20 um (660 um of gate length at W = 0.5-0.7
-um, a row pitch of about 5 um per 100 um of them) and 32 cascode fingers of 4 x 1 um, and the
-flow adds a channel per row, a tap stripe every other row, spines and rails (docs/layout.md).
+uniquely" (pins vdd vss ibn ibp, no property errors), rings and symmetry pass. Bounding box
+(-9.45, -0.50) - (125.85, 94.92) um, 135.3 x 95.4 um = 12 910 um2 against the 5 000 um2 goal
+(missed): 33 gates of L = 20 um (about 660 um of gate length) and 32 cascode fingers of 4 x 1
+um, plus a channel per row, tap stripes, spines and rails (docs/layout.md). Moving the pair to
+the far left gave pm 48.3 deg worst but 14 400 um2; narrower rows (80, 90 um) made the cell larger.
 
-Extraction: 343 capacitors (1.08 pF), 156 wiring resistors on the RB chain's six inner nets
-(s15 is a MOS body, so its n-well is not meshed), 28 dummies. Plan: tt 27 C 1.8 V, ss 125 C
-1.62 V, ff -40 C 1.98 V, 30-run Monte Carlo, the block's Newton hints on both views; 3.5 min.
+Post-layout (extracted C, R on the RB chain; tt 27 C 1.8 V, ss 125 C 1.62 V, ff -40 C 1.98 V,
+Monte Carlo 30, seed 20261216; the schematic view carries the n-well estimate, the layout view
+the extracted capacitances):
 
-| figure | schematic typ | schematic worst | layout typ | layout worst |
-|---|---|---|---|---|
-| i_bias | 736.6 nA | 1.0565 uA (ss 125 C 1.62 V) | 735.6 nA | 1.0555 uA |
-| gm_rb | 1.0247 | 1.0680 (MC +3 sigma) | 1.0248 | 1.0765 (MC +3 sigma) |
-| t_startup | 30.7 us | 83.8 us, FAIL (ff -40 C, zero state held) | 43.8 us | stuck, FAIL (same point) |
-| psrr_1k | 57.1 dB | 32.4 dB, FAIL (ss 125 C, ibn) | 38.9 dB | 32.9 dB, FAIL (same point) |
-| pm | 55.2 deg | 55.2 deg | 47.3 deg | 47.3 deg |
-| pf_gain | 0.6375 | 0.6573 (MC +3 sigma) | 0.6374 | 0.6621 (MC +3 sigma) |
+| figure | schematic typ | schematic worst | layout typ | layout worst | limit | pass s/l |
+|---|---|---|---|---|---|---|
+| i_bias | 736.8 nA | 1.057 uA (ss 125 C 1.62 V) | 735.3 nA | 1.056 uA (same) | <= 2 uA | PASS/PASS |
+| gm_rb | 1.0248 | 1.0944 (MC30 +3 sigma) | 1.0249 | 1.0827 (MC30 +3 sigma) | 0.9-1.1 | PASS/PASS |
+| t_startup | 15.1 us | 28.9 us (ff -40 C 1.98 V, zero state held) | 17.4 us | 41.6 us (same) | <= 50 us | PASS/PASS |
+| psrr_1k | 56.6 dB | 42.5 dB (ss 125 C 1.62 V, ibn) | 48.7 dB | 42.2 dB (same) | >= 40 dB | PASS/PASS |
+| pm | 53.5 deg | 52.3 deg (ff -40 C 1.98 V) | 48.9 deg | 47.6 deg (same) | >= 45 deg | PASS/PASS |
+| pf_gain | 0.6374 | 0.6678 (MC30 +3 sigma) | 0.6373 | 0.6592 (MC30 +3 sigma) | < 0.75 | PASS/PASS |
 
-The schematic itself fails t_startup and psrr_1k at one short corner each with this sizing;
-the layout keeps those failures and adds the moves below, each traced by removing one kind of
-parasitic from the extracted netlist and re-running that bench at tt 27 C 1.8 V:
-* psrr_1k -18 dB typ (57.1 -> 38.9 dB): the cell's rejection rests on vdd entering a and b
-  alike (the twin Miller caps); the layout adds far more capacitance from vdd into a than into
-  b. a carries the gates of thirteen 20 um PMOS in the vdd well (Q14, OP, PN, Q9, the tail and
-  bias stacks: gate bars and poly over the well) and long wiring: 66 fF to vdd, against 10 fF
-  from b. Without any extracted capacitor the layout gives 63.7 dB; without b's 57 fF alone
-  51.6 / 54.9 dB (ibn / ibp), without s15's 56.2 / 54.1 dB; without a's it drops to 32 dB (a's
-  capacitance to vss partly balances). This is for the sizing to absorb: Cc / Cca (or a small
-  vdd-to-b cap) set with the extracted a and b capacitances, which
-  build/cgm_bias/layout/pex/cgm_bias.pex.sim.spice lists.
-* t_startup +43 % typ (30.7 -> 43.8 us at the 1 us ramp): the amplifier output vn (217 fF,
-  100 fF of it to vss: the drains of the pair and its load, both Miller caps' top-plate straps
-  and a spine through three bands) and b. Without vn's capacitors 32.9 us, without b's 34.1 us,
-  without any 30.8 us.
-* pm -7.9 deg (55.2 -> 47.3 deg): the same two nodes. Without b's capacitors 52.6 deg, without
-  vn's 49.3 deg, without any 55.0 deg. 2.3 deg of margin remain at tt.
-* i_bias, gm_rb and pf_gain stay within 0.2 % at the nominal point; the Monte Carlo sigma of
-  gm_rb is 0.0178 (layout) against 0.0151 (schematic) over 30 samples, the +3 sigma bound
-  1.0765 against 1.0680 (0.8 %).
+The 30-sample Monte Carlo of the short plan puts gm*RB's +3 sigma at 1.094 (schematic), where
+300 samples put it at 1.074: a small-sample estimate, kept because the short plan is what CI runs.
+
+Moves above 2 % / 2 dB / 5 deg, each traced by removing the extracted capacitors of one net and
+re-running that bench:
+* psrr_1k typ -7.9 dB (56.6 -> 48.7 dB, tt): the balance of a, b and s15 (section "Supply
+  rejection") is near but not exact in the layout: removing a's capacitors gives 35.4 dB, b's
+  37.6 dB, s15's 36.5 dB, vn's 48.2 dB (no effect), all of them 44.6 dB (then Cca's well share
+  is unbalanced). The worst corner moves only 0.25 dB (42.5 -> 42.2 dB). Before the balance (Cca
+  = Cc, earlier floorplan) the layout gave 39.9 dB typ; s15's n-well and wiring (51 fF to vss)
+  was the imbalance.
+* t_startup +15 % typ and +44 % worst (28.9 -> 41.6 us, ff -40 C 1.98 V, zero state held): the
+  capacitance of vn and b slows the amplifier's recovery after the kick. At that point, without
+  vn's capacitors 34.5 us, without b's 31.4 us, without a's 40.96 us, without any 29.0 us.
+* pm (-4.7 deg typ, -4.7 deg worst) stays below the 5 deg mark; it was -9 deg with the first
+  floorplan (vn 191 fF, b 106 fF; now 170 and 71 fF).
