@@ -9,14 +9,46 @@ from __future__ import annotations
 
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 from typing import Callable
 
+from tigmo import TigmoError
 from tigmo.pdk import Pdk
 from tigmo.spec import Spec
 from tigmo.spice import SimError, run_many
 
 SHORT = (("tt", 27.0, 1.8), ("ss", 125.0, 1.62), ("ff", -40.0, 1.98))
+MC_SEED = 20261216  # every Monte Carlo run's fixed seed
+MC_SHORT, MC_FULL = 30, 300  # samples of the short (CI) and the full (sign-off) plan
+
+
+@dataclass(frozen=True)
+class Plan:
+    """What a block's check runs: corner -> [(temp, vdd)], Monte Carlo size and seed."""
+
+    groups: dict
+    mc: int
+    seed: int = MC_SEED
+    MIN_MC = 0  # a block whose statistics need samples raises it (class attribute)
+
+    @classmethod
+    def from_args(cls, spec: Spec, short: bool = False, corners: str | None = None, mc: int | None = None):
+        """The spec's corners x temperatures x supplies (or SHORT), optionally only some corners."""
+        pts = list(SHORT) if short else [(c, t, v) for c in spec.corners for t in spec.temps for v in spec.supplies]
+        if corners:
+            want = [c.strip() for c in corners.split(",") if c.strip()]
+            bad = [c for c in want if c not in spec.corners]
+            if bad:
+                raise TigmoError(f"unknown corner '{bad[0]}' (known: {', '.join(spec.corners)})")
+            pts = [p for p in pts if p[0] in want]
+        groups: dict = {}
+        for c, t, v in pts:
+            groups.setdefault(c, []).append((float(t), float(v)))
+        n = mc if mc is not None else (MC_SHORT if short else MC_FULL)
+        if n < cls.MIN_MC:
+            raise TigmoError(f"--mc must be >= {cls.MIN_MC}")
+        return cls(groups, n)
 
 
 def conditions(spec: Spec, short: bool) -> dict[str, list[tuple[float, float]]]:

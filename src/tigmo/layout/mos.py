@@ -109,25 +109,8 @@ def mos(kind: str, w: float, l: float, nf: int = 1, name: str | None = None,
     lic_y0 = max(W + pc_space, m1_y1 + r("m1.space") + r("m1.mcon_enc_dir"),
                  d_y1 + r("m2.space") + VIA_PAD_HALF - cs // 2)
     lic_y0 = tech.snap_up(lic_y0)
-    pe = r("licon.poly_enc_dir")
-    bar_y0, bar_y1 = lic_y0 - pe, lic_y0 + cs + pe
     gx = [ext + i * pitch for i in range(nf)]  # left edges of the fingers
-    for x in gx:
-        b.rect("poly", x, -r("poly.endcap"), x + L, bar_y0 + 5)
-    centres = [x + (L // 2 // g) * g for x in gx]  # on grid (off centre by 2.5 nm if L/5 is odd)
-    half = max(L // 2, cs // 2 + r("licon.poly_enc"))
-    b.rect("poly", centres[0] - half, bar_y0, centres[-1] + half, bar_y1)
-    for cx in centres:
-        b.rect("licon", cx - cs // 2, lic_y0, cx + cs // 2, lic_y0 + cs)
-    ne = r("npc.licon_enc")
-    b.rect("npc", centres[0] - cs // 2 - ne, lic_y0 - ne, centres[-1] + cs // 2 + ne, lic_y0 + cs + ne)
-    le = r("li.licon_enc_dir")
-    li_x0, li_x1 = centres[0] - cs // 2 - le, centres[-1] + cs // 2 + le
-    li_len = max(li_x1 - li_x0, 340)
-    li_x0 = ((li_x0 + li_x1 - li_len) // 2 // g) * g
-    b.rect("li", li_x0, lic_y0, li_x0 + li_len, lic_y0 + cs)
-    for cx in centres:
-        b.rect("mcon", cx - mc // 2, lic_y0, cx + mc // 2, lic_y0 + mc)
+    centres = gate_bar(b, tech, gx, L, lic_y0, max(L // 2, cs // 2 + r("licon.poly_enc")))
     me = r("m1.mcon_enc_dir")
     gbar = b.rect("met1", centres[0] - mc // 2 - me, lic_y0 - me, centres[-1] + mc // 2 + me,
                   lic_y0 + mc + me)
@@ -138,3 +121,31 @@ def mos(kind: str, w: float, l: float, nf: int = 1, name: str | None = None,
                                          "S" if i % 2 == 0 else "D", "B"),
                         um_params(W=W, L=L)) for i in range(nf)]
     return b
+
+
+def gate_bar(b: Block, tech: Tech, gx: list[int], L: int, lic_y: int, half: int) -> list[int]:
+    """The gates' poly fingers (left edges gx, length L) joined above the diffusion by a poly bar
+    with one licon per finger at height lic_y, its npc, an li bar and mcons; the met1 bar over
+    them is the caller's. half: half-width of the poly bar round the outer licons. Returns the
+    fingers' centres (on grid; off centre by 2.5 nm when L/5 is odd)."""
+    r = tech.rule
+    g, cs, mc = r("grid"), r("licon.size"), r("mcon.size")
+    pe = r("licon.poly_enc_dir")
+    bar_y0, bar_y1 = lic_y - pe, lic_y + cs + pe
+    for x in gx:
+        b.rect("poly", x, -r("poly.endcap"), x + L, bar_y0 + 5)
+    centres = [x + (L // 2 // g) * g for x in gx]
+    b.rect("poly", centres[0] - half, bar_y0, centres[-1] + half, bar_y1)
+    for cx in centres:
+        b.rect("licon", cx - cs // 2, lic_y, cx + cs // 2, lic_y + cs)
+    ne = r("npc.licon_enc")
+    b.rect("npc", centres[0] - cs // 2 - ne, lic_y - ne, centres[-1] + cs // 2 + ne, lic_y + cs + ne)
+    le = r("li.licon_enc_dir")
+    li_x0, li_x1 = centres[0] - cs // 2 - le, centres[-1] + cs // 2 + le
+    li_len = max(li_x1 - li_x0, 340)
+    li_x0 = ((li_x0 + li_x1 - li_len) // 2 // g) * g
+    b.rect("li", li_x0, lic_y, li_x0 + li_len, lic_y + cs)
+    for cx in centres:
+        b.rect("mcon", cx - mc // 2, lic_y, cx + mc // 2, lic_y + mc)
+    return centres
+

@@ -20,6 +20,7 @@ import klayout.db as db
 
 from tigmo import TigmoError
 from tigmo.layout.geom import Block, Device, centred, fits, new_block, um_params
+from tigmo.layout.mos import gate_bar
 from tigmo.layout.tech import SKY130, Tech, nm
 from tigmo.pdk import NFET, PFET
 
@@ -100,25 +101,8 @@ def mos_stack(kind: str, w: float, l: float, k: int = 1, vt: str = "", tie: bool
     # --- gate bar ----------------------------------------------------------------------------
     pc_space = r("licon.poly_pdiff_space") if kind == "p" else r("licon.poly_diff_space")
     lic_g = tech.snap_up(max(W + pc_space, m1_y1 + r("m1.space") + r("m1.mcon_enc_dir")))
-    pe = r("licon.poly_enc_dir")
-    bar_y0, bar_y1 = lic_g - pe, lic_g + cs + pe
     gx = [ext + i * pitch for i in range(k)]  # left edges of the gates
-    centres = [x + (L // 2 // g) * g for x in gx]
-    for x in gx:
-        b.rect("poly", x, -r("poly.endcap"), x + L, bar_y0 + 5)
-    half = max(tech.snap_up(L / 2), cs // 2 + r("licon.poly_enc"))
-    b.rect("poly", centres[0] - half, bar_y0, centres[-1] + half, bar_y1)
-    for cx in centres:
-        b.rect("licon", cx - cs // 2, lic_g, cx + cs // 2, lic_g + cs)
-    ne = r("npc.licon_enc")
-    b.rect("npc", centres[0] - cs // 2 - ne, lic_g - ne, centres[-1] + cs // 2 + ne, lic_g + cs + ne)
-    le = r("li.licon_enc_dir")
-    li_x0, li_x1 = centres[0] - cs // 2 - le, centres[-1] + cs // 2 + le
-    li_len = max(li_x1 - li_x0, 340)
-    li_x0 = ((li_x0 + li_x1 - li_len) // 2 // g) * g
-    b.rect("li", li_x0, lic_g, li_x0 + li_len, lic_g + cs)
-    for cx in centres:
-        b.rect("mcon", cx - mc // 2, lic_g, cx + mc // 2, lic_g + mc)
+    centres = gate_bar(b, tech, gx, L, lic_g, max(tech.snap_up(L / 2), cs // 2 + r("licon.poly_enc")))
     me = r("m1.mcon_enc_dir")
     gy0, gy1 = lic_g - me, lic_g + mc + me
     # gate pin: in the middle of the first gate if the strips leave room, else left of them

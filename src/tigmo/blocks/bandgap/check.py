@@ -18,10 +18,9 @@ import math
 import os
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
-from tigmo import TigmoError, hand
+from tigmo import TigmoError, bench, hand
 from tigmo.bench import SHORT, histogram_png, mc_stats, tian_control
 from tigmo.blocks.bandgap.netlist import netlist as render_netlist
 from tigmo.blocks.bandgap.conditions import DRIFT_TEMPS, robust_op
@@ -36,38 +35,12 @@ DUT = (HERE / "benches" / "_dut.spice.j2").read_text()
 BUILD = Path(__file__).resolve().parents[4] / "build" / "bandgap"
 RAMPS = (1e-6, 1e-3)
 SETTLE_WINDOW = 60e-6  # s simulated after vdd reaches its final value
-MC_SEED = 20261216
-MC_SHORT, MC_FULL = 30, 300
 
 
-@dataclass(frozen=True)
-class Plan:
-    """What to run: corner -> [(temp, vdd)], Monte Carlo size and seed."""
+class Plan(bench.Plan):
+    """tigmo.bench.Plan; the bandgap's Monte Carlo statistics need at least two samples."""
 
-    groups: dict
-    mc: int
-    seed: int = MC_SEED
-
-    @classmethod
-    def from_args(cls, spec: Spec, short: bool = False, corners: str | None = None,
-                  mc: int | None = None) -> "Plan":
-        if short:
-            pts = list(SHORT)
-        else:
-            pts = [(c, t, v) for c in spec.corners for t in spec.temps for v in spec.supplies]
-        if corners:
-            want = [c.strip() for c in corners.split(",") if c.strip()]
-            bad = [c for c in want if c not in spec.corners]
-            if bad:
-                raise TigmoError(f"unknown corner '{bad[0]}' (known: {', '.join(spec.corners)})")
-            pts = [p for p in pts if p[0] in want]
-        groups: dict = {}
-        for c, t, v in pts:
-            groups.setdefault(c, []).append((t, v))
-        n = mc if mc is not None else (MC_SHORT if short else MC_FULL)
-        if n < 2:
-            raise TigmoError("--mc needs at least 2 samples")
-        return cls(groups, n)
+    MIN_MC = 2
 
 
 def _fmt(x: float) -> str:

@@ -24,10 +24,9 @@ import json
 import math
 import sys
 import time
-from dataclasses import dataclass
 from pathlib import Path
 
-from tigmo import TigmoError
+from tigmo import TigmoError, bench
 from tigmo.bench import SHORT, histogram_png, mc_stats, tian_control
 from tigmo.blocks.cgm_bias.netlist import instances, probe, with_estimates
 from tigmo.check import block_main
@@ -44,8 +43,6 @@ RAMPS = (1e-6, 1e-3)
 WINDOW = 100e-6  # s simulated after the ramp
 SETTLE = 0.01  # the 1 % of the t_startup row
 STUCK_TOL = 0.01  # end-of-window current vs dc bench
-MC_SEED = 20261216
-MC_SHORT, MC_FULL = 30, 300
 NOMINAL = ("tt", 27.0, 1.8)
 NODES = ("a", "b", "s15", "vn", "tail", "d1", "nref", "po", "pn", "nr", "no", "s")  # node voltages kept as extras
 PROBE_F = ("1e3", "1e4", "3e4", "1e5", "3e5", "1e6")  # Hz, loop gain and phase recorded as extras
@@ -54,30 +51,7 @@ SAT = ("xq12", "xq13", "xq14", "xq15", "xa_t", "xa_p1", "xa_p2", "xop", "xopc", 
        "xnr", "xnrc", "xon", "xonc")
 
 
-@dataclass(frozen=True)
-class Plan:
-    """What to run: corner -> [(temp, vdd)] and the Monte Carlo size."""
-
-    groups: dict
-    mc: int
-    seed: int = MC_SEED
-
-    @classmethod
-    def from_args(cls, spec: Spec, short: bool = False, corners: str | None = None, mc: int | None = None):
-        pts = list(SHORT) if short else [(c, t, v) for c in spec.corners for t in spec.temps for v in spec.supplies]
-        if corners:
-            want = [c.strip() for c in corners.split(",") if c.strip()]
-            bad = [c for c in want if c not in spec.corners]
-            if bad:
-                raise TigmoError(f"unknown corner '{bad[0]}' (known: {', '.join(spec.corners)})")
-            pts = [p for p in pts if p[0] in want]
-        groups: dict = {}
-        for c, t, v in pts:
-            groups.setdefault(c, []).append((float(t), float(v)))
-        n = mc if mc is not None else (MC_SHORT if short else MC_FULL)
-        if n < 0:
-            raise TigmoError("--mc must be >= 0")
-        return cls(groups, n)
+Plan = bench.Plan
 
 
 def _stack_top(text: str, prefix: str) -> str | None:

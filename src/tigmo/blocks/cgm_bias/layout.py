@@ -51,7 +51,7 @@ def floorplan(sch: Schematic) -> Floorplan:
     vdd_p = tuple(zip(LETTERS, sorted(n for n, st in sch.stacks.items() if st.kind == "p" and st.body == "vdd")))
     # the two nMOS mirrors in common centroid when their unit counts allow one, else poured;
     # Q12 : Q13 two units per row (rows as wide as before, half the vn / a / b tracks' reach)
-    pairs = [g for g in (_pair2(sch, "mirror", "q12", "q13", 2), _pair(sch, "out_n", "nr", "on")) if g]
+    pairs = [g for g in (_pair(sch, "mirror", "q12", "q13", cols=2, split=False), _pair(sch, "out_n", "nr", "on")) if g]
     paired = {n for g in pairs for _, n in g.letters}
     # the amplifier's load and the start-up senses (drains / sources on vn, gates on b) first
     amp_first = ("a_n1", "a_n2", "q8", "q8c", "q8a")
@@ -74,38 +74,22 @@ def floorplan(sch: Schematic) -> Floorplan:
     ))
 
 
-def _pair(sch: Schematic, name: str, a: str, b: str) -> Group | None:
-    """A common-centroid group of stacks a and b (split into single gates, four per row), or
-    None when their unit counts have no common-centroid arrangement."""
+def _pair(sch: Schematic, name: str, a: str, b: str, cols: int = 4, split: bool = True) -> Group | None:
+    """A common-centroid group of stacks a and b, `cols` units per row, or None when their unit
+    counts have no common-centroid arrangement. split: every series gate is a unit of its own;
+    else a whole stack is one unit (its series gates on one diffusion: no routed inner node)."""
     units = []
     for n in (a, b):
         try:
             sts = stacks_named(sch, n)
         except TigmoError:
             return None
-        units.append(sum(st.m * st.s for st in sts))
-    try:
-        arrange({"A": units[0], "B": units[1]}, 4)
-    except TigmoError:
-        return None
-    return Group(name, (("A", a), ("B", b)), cols=4, split=True)
-
-
-def _pair2(sch: Schematic, name: str, a: str, b: str, cols: int) -> Group | None:
-    """Like _pair, but every stack one unit (its series gates on one diffusion: no routed
-    inner node)."""
-    units = []
-    for n in (a, b):
-        try:
-            sts = stacks_named(sch, n)
-        except TigmoError:
-            return None
-        units.append(sum(st.m for st in sts))
+        units.append(sum(st.m * (st.s if split else 1) for st in sts))
     try:
         arrange({"A": units[0], "B": units[1]}, cols)
     except TigmoError:
         return None
-    return Group(name, (("A", a), ("B", b)), cols=cols)
+    return Group(name, (("A", a), ("B", b)), cols=cols, split=split)
 
 
 def main(args) -> None:
