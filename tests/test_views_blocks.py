@@ -95,16 +95,37 @@ def test_characterisation_agrees_with_block_results(block, reports):
             # the block's benches run at ngspice's default RELTOL (1e-3), the characterisation at 1e-5
             assert got == pytest.approx(m["value"], rel=1e-3), (m["figure"], c)
             n += 1
+    # a block whose check reports its outputs only as extras (cgm_bias: sim.json points
+    # "corner/temp/vdd" -> {pin: |current|}); its bench loads differ from the characterisation's
+    # (1.0 / 0.6 V against 0.9 V on cascoded outputs: 0.02 % measured)
+    sim = BUILD / block / "sim.json"
+    pts = json.loads(sim.read_text()).get("extra", {}).get("points", {}) if sim.is_file() else {}
+    for key, vals in pts.items():
+        corner, temp, vdd = key.split("/")
+        temp, vdd = float(temp), float(vdd)
+        if corner != "tt" or temp not in tr["temps"] or vdd not in tr["vdds"]:
+            continue
+        for pin in pins & set(vals):
+            got = tr["op"][pin][tr["temps"].index(temp)][tr["vdds"].index(vdd)]
+            assert abs(got) == pytest.approx(abs(vals[pin]), rel=1e-3), (pin, key)
+            n += 1
     if n == 0:
         pytest.skip(f"{block}: check.json has no tt output values to compare")
     assert rep
 
 
 @pytest.mark.parametrize("block", BLOCKS)
-def test_block_lef_reads_back(block):
+def test_block_lef_reads_back(block, tmp_path):
+    """The block's LEF against its GDS: the signed-off layout in build/ when there is one, else
+    the layout generated here from the sized case netlist (tests/cases), as CI has no sign-off run."""
     gds = find_gds(block)
     if gds is None:
-        pytest.skip(f"{block}: no layout GDS yet")
+        import importlib
+        from tigmo.layout_flow import generate
+        fp = importlib.import_module(f"tigmo.blocks.{block}.layout").floorplan
+        cases = Path(__file__).parent / "cases"
+        _, paths = generate(block, fp, outdir=tmp_path / block, schematic=cases / f"{block}.sized.spice")
+        gds = paths["gds"]
     spec = load_spec(block)
     out = BUILD / "views" / block
     path = lef.write_lef(gds, block, out, spec.pins)

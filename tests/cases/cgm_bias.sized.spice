@@ -1,4 +1,4 @@
-* cgm_bias: I0 = 1.45e-07 A at 27 C; RB = 1.28432e+06 ohm; Cc = 1.832e-13 F
+* cgm_bias: I0 = 1.45e-07 A at 27 C; RB = 1.28432e+06 ohm; Cc = 1.54e-13 F
 .subckt cgm_bias vdd vss ibn ibp
 * constant-gm core: Q14 (diode) and Q15 (4 columns, own n-well = s15), RB in Q15's source
 xq14 a a vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20.0
@@ -40,22 +40,29 @@ xa_t_s4 a_t_n3 a a_t_n4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xa_t_s5 a_t_n4 a a_t_n5 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xa_t_s6 a_t_n5 a a_t_n6 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
 xa_t_s7 a_t_n6 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xa_p1 d1 b tail tail sky130_fd_pr__pfet_01v8 w=4.0 l=1.0
-xa_p2 vn a tail tail sky130_fd_pr__pfet_01v8 w=4.0 l=1.0
-xa_n1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.0
-xa_n2 vn d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.0
-xcc vn b sky130_fd_pr__cap_mim_m3_1 w=9.42 l=9.42
-xcca vn a sky130_fd_pr__cap_mim_m3_1 w=9.42 l=9.42
-* start-up (000:101): Q8 and Q8A pull s low, turning the injector QS (gate s) on, in either wrong
-* state: Q8 (gate b, s to vn) while b - vn > Vt, i.e. Q15's drain has risen towards vdd because the
-* loop current is too small for the amplifier (zero state, starved few-nA state); Q8A (gate a, s to
-* b) while a - b > Vt, i.e. Q14's gate is high and Q15's drain low (Q14 and Q15 off, Q13 on: the
-* state a slow ramp leaves). Running, a = b to millivolts and b - vn < 0, so both are off; Q9
-* (gate a) then holds s at vdd and QS is off: no static start-up current
+xa_p1 d1 b tail tail sky130_fd_pr__pfet_01v8 w=0.5 l=4.0
+xa_p2 vn a tail tail sky130_fd_pr__pfet_01v8 w=0.5 l=4.0
+xa_n1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10.0
+xa_n2 vn d1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=10.0
+xcc vn b sky130_fd_pr__cap_mim_m3_1 w=8.625 l=8.625
+xcca vn a sky130_fd_pr__cap_mim_m3_1 w=9.23 l=9.23
+* start-up (000:101): Q8, Q8A and Q8C pull s low in any wrong state: Q8 (gate b, s to vn) while
+* b - vn > Vt, i.e. Q15's drain has risen towards vdd because the loop current is too small for the
+* amplifier (zero state, starved few-nA state); Q8A (gate a, s to b) while a - b > Vt, i.e. Q14's
+* gate is high and Q15's drain low (the state a slow ramp leaves); Q8C (gate a, s to vn) while
+* a - vn > Vt (Q14 off with Q15's drain held up). s only falls to about vn that way, and at 1.62 V,
+* -40 C a pMOS on s could neither lift vn past the nMOS threshold nor pull a down (|Vtp| + Vtn >
+* vdd). So the inverter KP/KN turns s into k (vdd while s is low) and QK (gate k) pulls Q14's gate a
+* to vss with the whole supply on its gate; the amplifier then lifts vn itself (a < b). Running, a =
+* b to millivolts and a - vn, b - vn < Vt, so the senses are off, Q9 (gate a) holds s at vdd, k = 0 V
+* and QK is off: no static start-up current beyond leakage.
 xq8 s b vn vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0
 xq8a s a b vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0
+xq8c s a vn vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0
 xq9 s a vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20.0
-xqs vn s vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=8.0
+xkp k s vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=1.0
+xkn k s vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20.0
+xqk a k vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1.0
 * pMOS cascoded output (ibp) and the nMOS cascoded output (ibn) fed from a copy of Q14. Both are
 * self-biased wide-swing cascodes: the pMOS cascodes' gates on a (their VSG is below Q14's, which
 * leaves the copies their VSD), the nMOS cascodes' gates on nref; the pMOS cascodes sit in n-wells
