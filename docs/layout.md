@@ -109,7 +109,8 @@ sized schematic with two declared additions (`assemble.lvs_reference`): the layo
 under the kit's fixed-width name (`res_xhigh_po_0p35 l=`), which the kit defines as exactly
 `res_xhigh_po w=0.35` (combined/rescap models; ngspice loads them too).
 
-Results on the sizings of 16 Dec 03:06 (bandgap) and 03:27 (cgm_bias), 2 cores (`taskset -c 0,1`):
+Results on the sizings of 16 Dec 03:06 (bandgap) and 03:27 (cgm_bias; updated below for the
+cgm_bias sizing and floorplan of commit 81cd9c3), 2 cores (`taskset -c 0,1`):
 both blocks 0 KLayout DRC items,
 0 Magic `drc(full)` errors, LVS "Circuits match uniquely" with no property errors and the pins
 matched, rings and symmetry pass.
@@ -118,6 +119,14 @@ matched, rings and symmetry pass.
 |---|---|---|---|---|
 | bandgap | (-11.85, -0.50) - (127.06, 290.75): 138.9 x 291.3 | 40 460 um2 | 20 000 um2 | 30 s |
 | cgm_bias | (-8.65, -0.50) - (136.58, 84.93): 145.2 x 85.4 | 12 405 um2 | 5 000 um2 | 15 s |
+| cgm_bias (81cd9c3) | (-9.45, -0.50) - (125.85, 94.92): 135.3 x 95.4 | 12 910 um2 | 5 000 um2 | - |
+
+The cgm_bias floorplan since bb106ac keeps the loop nets (vn, a, b) next to the spine columns,
+where the router starts every track: Q15 one gate per row, the amplifier's pair and Cc / Cca as
+caps of their own at the left of the middle band, Q12 : Q13 as whole two-gate units (no routed
+inner nodes), the amplifier's load and the start-up senses first in the n-MOS flow. Extracted
+vn 170 fF (was 191), b 71 fF (was 106): post-layout PM 47.6 deg worst instead of 42.9
+(docs/cgm_bias.md, Layout).
 
 Neither meets its area goal. The bandgap carries CC1 = 18 pF: 95 x 95 um of MIM (9 090 um2,
 placed over the resistor bank, which it covers with a met1 shield), R1/R3 segments of 117 um
