@@ -104,6 +104,24 @@ def test_short_check_passes(short_check):
     assert code == 0, [r["figure"] for r in data["rows"] if not r["passed"]]
 
 
+def test_loop_curves_agree_with_the_phase_margin(short_check):
+    """The loop-gain curves kept for the datasheet (short conditions) give back each condition's
+    phase margin: 180 deg + the phase where |T| falls through 0 dB (interpolated)."""
+    import numpy as np
+    _, data = short_check
+    curves = json.loads((BUILD / "sim.json").read_text())["extra"]["loop_curve"]
+    assert len(curves) == 3
+    pms = {(m["cond"]["corner"], m["cond"]["temp"], m["cond"]["vdd"]): m["value"]
+           for m in data["measurements"] if m["figure"] == "pm"}
+    for key, c in curves.items():
+        corner, t, v = key.split("/")
+        f, db, ph = (np.asarray(c[k]) for k in ("f", "db", "ph"))
+        k = int(np.nonzero((db[:-1] > 0) & (db[1:] <= 0))[0][0])
+        x = db[k] / (db[k] - db[k + 1])
+        pm = 180 + ph[k] + x * (ph[k + 1] - ph[k])
+        assert pm == pytest.approx(pms[(corner, float(t[:-1]), float(v[:-1]))], abs=0.5), key
+
+
 def test_fault_q15_ratio_halved_drops_gm_rb_as_the_hand_analysis(pdk, sized, tmp_path):
     """Q15 cut from four columns to two: gm*RB falls by about the square-law 41 % (hand.gm_rb(2))."""
     p, rep = sized

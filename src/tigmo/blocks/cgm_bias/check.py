@@ -90,6 +90,14 @@ def hints_from_sizing(outdir: Path = BUILD) -> dict | None:
 BENCH_NAMES = ("dc", "loop", "psrr", "startup", "hold", "pfloop", "mc")
 
 
+def _curve_key(corner: str, t: float, v: float) -> str:
+    """A key for the loop-gain curve kept at the short plan's conditions (the datasheet's plot),
+    '' elsewhere (45 curves would bloat sim.json)."""
+    if (corner, float(t), float(v)) not in {(c, float(tt), float(vv)) for c, tt, vv in SHORT}:
+        return ""
+    return f"{corner}_{t:g}_{v:g}".replace("-", "m").replace(".", "p")
+
+
 def _decks(text: str, pdk: Pdk, wd: Path, plan: Plan, hints: dict | None = None,
            benches=BENCH_NAMES) -> list[tuple[str, Path, str, str, str]]:
     """(deck, workdir, job name, bench, corner) for every bench and corner."""
@@ -121,7 +129,8 @@ def _decks(text: str, pdk: Pdk, wd: Path, plan: Plan, hints: dict | None = None,
             key = f"{corner}@{v:g}"
             jobs.append((render(BENCHES["dc"], dut=dv["plain"], points=sub, sat=sat, nodes=NODES, **common), "dc", key))
             lp = [dict(t=t, v=vv, tian=tian_control("x1.vna", "x1.vn", "v.x1.vtian", "lp",
-                                                    after_reset=f"option temp={t}\nalter vdd dc={vv}"))
+                                                    after_reset=f"option temp={t}\nalter vdd dc={vv}"),
+                       curve=_curve_key(corner, t, vv))
                   for t, vv in sub]
             jobs.append((render(BENCHES["loop"], dut=dv["amp"], points=lp, probe_f=PROBE_F, **common), "loop", key))
             jobs.append((render(BENCHES["psrr"], dut=dv["plain"], points=sub, **common), "psrr", key))
@@ -201,6 +210,10 @@ def measure(text: str, pdk: Pdk, wd: Path, plan: Plan, progress=None,
                 pm, fc = _points(lp, "pm").get((t, v)), _points(lp, "fc").get((t, v))
                 err = "no unity-gain crossover of the amplifier loop" if fc is not None and fc < 0 else None
                 meas += [_m("pm", pm, corner, t, v, err), _m("pf_gain", _points(lp, "pf_gain").get((t, v)), corner, t, v)]
+                ck = _curve_key(corner, t, v)
+                if ck and f"lpcf_{ck}" in lp:
+                    extra.setdefault("loop_curve", {})[f"{corner}/{t:g}C/{v:g}V"] = dict(
+                        f=lp[f"lpcf_{ck}"], db=lp[f"lpcd_{ck}"], ph=lp[f"lpcp_{ck}"])
                 ex.update(fc=fc, loop_gain_db=_points(lp, "loop_gain_db").get((t, v)),
                           **{f"loop_{q}_{f}": _points(lp, f"loop_{q}_{f}").get((t, v)) for f in PROBE_F for q in ("db", "ph")})
             # psrr, one measurement per output

@@ -19,6 +19,12 @@ echo "@@ pf_gain {{ pt.t }} {{ pt.v }} $&pf"
 echo "@@ pm {{ pt.t }} {{ pt.v }} $&lp_pm"
 echo "@@ fc {{ pt.t }} {{ pt.v }} $&lp_fc"
 echo "@@ loop_gain_db {{ pt.t }} {{ pt.v }} $&lp_gain"
+{%- if pt.curve %}
+let lpc_f = real(frequency)
+echo @@ lpcf_{{ pt.curve }} $&lpc_f
+echo @@ lpcd_{{ pt.curve }} $&lp_db
+echo @@ lpcp_{{ pt.curve }} $&lp_ph
+{%- endif %}
 {%- for f in probe_f %}
 meas ac lpd_{{ loop.index }} find lp_db at={{ f }}
 meas ac lpp_{{ loop.index }} find lp_ph at={{ f }}
