@@ -100,6 +100,23 @@ def test_check_short_passes(sized, capsys):
     for rid in ("vref", "drift", "i_bandgap", "t_startup", "psrr_1k", "pm"):
         assert re.search(rf"^\s+{rid}\s+schematic .*\| PASS$", out, re.M), out
     assert out.rstrip().splitlines()[-3:][0].startswith("bandgap: PASS") or "bandgap: PASS" in out
+    # the loop-gain curves kept for the datasheet give back each loop's phase margin
+    import json
+    import numpy as np
+    d = json.loads((bgcheck.BUILD / "sim.json").read_text())
+    chk = json.loads((bgcheck.BUILD / "check.json").read_text())
+    pms = {(m["cond"]["loop"], m["cond"]["corner"], m["cond"]["temp"], m["cond"]["vdd"]): m["value"]
+           for m in chk["measurements"] if m["figure"] == "pm"}
+    curves = d["extra"]["loop_curve"]
+    assert len(curves) == 6
+    for key, c in curves.items():
+        probe, rest = key.split(" ")
+        corner, t, v = rest.split("/")
+        f, db, ph = (np.asarray(c[k]) for k in ("f", "db", "ph"))
+        k = int(np.nonzero((db[:-1] > 0) & (db[1:] <= 0))[0][0])
+        x = db[k] / (db[k] - db[k + 1])
+        pm = 180 + ph[k] + x * (ph[k + 1] - ph[k])
+        assert pm == pytest.approx(pms[(probe, corner, float(t[:-1]), float(v[:-1]))], abs=0.5), key
 
 
 def _scaled(text: str, prefix: str, fn) -> str:

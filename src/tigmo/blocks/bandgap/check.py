@@ -43,6 +43,14 @@ class Plan(bench.Plan):
     MIN_MC = 2
 
 
+def _short_point(corner: str, pts) -> dict | None:
+    """This corner's short-plan condition, if the plan has it: where the loop-gain curve is kept."""
+    for c, t, v in SHORT:
+        if c == corner and (t, v) in [(float(a), float(b)) for a, b in pts]:
+            return dict(t=_fmt(t), v=_fmt(v))
+    return None
+
+
 def _fmt(x: float) -> str:
     return f"{x:g}"
 
@@ -114,7 +122,8 @@ class Runner:
                                  after_reset=robust_op("alter vdd dc = $v"))
                 self._add("loop", (corner, probe), render(
                     BENCH["loop"], lib=lib, corner=corner, probe=probe, vdds=list(map(_fmt, vdds)),
-                    temps=list(map(_fmt, ptemps)), tian=t, dut=self._dut(f"bandgap_{probe}.cir")),
+                    temps=list(map(_fmt, ptemps)), tian=t, dut=self._dut(f"bandgap_{probe}.cir"),
+                    curve=_short_point(corner, pts)),
                     f"loop_{probe}_{corner}")
             self._add("psrr", corner, render(BENCH["psrr"], lib=lib, corner=corner, vdds=list(map(_fmt, vdds)),
                                              temps=list(map(_fmt, ptemps)), op=robust_op("alter vdd dc = $v"), dut=self._dut("bandgap.cir")),
@@ -189,6 +198,10 @@ class Runner:
 
     def _parse_loop(self, key, res, meas, extra):
         corner, probe = key
+        if not isinstance(res, SimError) and res.get("lpcf"):
+            t, v, *f = res["lpcf"]
+            extra.setdefault("loop_curve", {})[f"{probe} {corner}/{t:g}C/{v:g}V"] = dict(
+                f=f, db=res["lpcd"][2:], ph=res["lpcp"][2:])
         for t, v in self.plan.groups[corner]:
             cond = _cond(corner, t, v, loop=probe)
             if isinstance(res, SimError):

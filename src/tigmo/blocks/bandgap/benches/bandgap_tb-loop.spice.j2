@@ -13,6 +13,16 @@ foreach v {{ vdds | join(' ') }}
     echo "@@ gain $t $v $&{{ probe }}_gain"
   end
 end
+{%- if curve %}
+* the loop-gain curve at this corner's short-plan condition (the datasheet's plot)
+set v = {{ curve.v }}
+set t = {{ curve.t }}
+{{ tian }}
+let lpc_f = real(frequency)
+echo @@ lpcf {{ curve.t }} {{ curve.v }} $&lpc_f
+echo @@ lpcd {{ curve.t }} {{ curve.v }} $&{{ probe }}_db
+echo @@ lpcp {{ curve.t }} {{ curve.v }} $&{{ probe }}_ph
+{%- endif %}
 echo "@@ done 1"
 .endc
 .end
