@@ -51,18 +51,7 @@ def _flat_region(layout: db.Layout, cell: db.Cell, ld: tuple[int, int]) -> db.Re
 
 
 def _texts(layout: db.Layout, cell: db.Cell, ld: tuple[int, int]) -> list[tuple[str, db.Point]]:
-    li = layout.find_layer(*ld)
-    if li is None:
-        return []
-    out = []
-    it = cell.begin_shapes_rec(li)
-    while not it.at_end():
-        s = it.shape()
-        if s.is_text():
-            t = s.text.transformed(it.trans())
-            out.append((t.string, db.Point(t.x, t.y)))
-        it.next()
-    return out
+    return _texts_idx(cell, layout.find_layer(*ld))
 
 
 def abstract_from_gds(gds: Path, top: str, pin_names: Sequence[str] | None = None) -> Abstract:
