@@ -369,7 +369,7 @@ def _loop_a1(p: Params, pdk: Pdk, wd: Path, name: str) -> dict:
     (wd / f"{name}.cir").write_text(netlist(p, probe="a1"))
     t = tian_control("x1.pbo", "x1.pb", "v.x1.vtian", "a1", after_reset=robust_op("alter vdd dc = $v"))
     deck = render((BENCHES / "bandgap_tb-loop.spice.j2").read_text(), lib=pdk.model_lib, corner="tt",
-                  probe="a1", vdds=["1.8"], temps=["27"], tian=t, dut=_dut(wd / f"{name}.cir"))
+                  probe="a1", vdds=["1.8"], temps=["27"], tian=t, dut=_dut(wd / f"{name}.cir"), curve=None)
     r = run_deck(deck, wd, pdk, name=name, checked=("singular matrix",))
     if r.get("okv", [0, 0, 0])[2] != 1:
         raise TigmoError(f"A1 loop: no valid operating point (log {wd / name}.log)")
