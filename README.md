@@ -20,6 +20,22 @@ at rather than read.
 CI runs `.ci/run`, which calls `make test` on a clean clone; any pytest failure, including exit
 code 5 ("no tests collected"), fails it.
 
+Run times, measured on this machine on fresh clones (venv, gm/ID tables and everything built
+from nothing; other jobs used the other cores during the 2-core runs):
+
+| run | cores | commit | wall | CPU (user) | result |
+|---|---|---|---|---|---|
+| `.ci/run` (= `make test`) | 2 (`taskset -c 0,1`) | f2d258e | 9 min 29 s | 13 min 11 s | 172 passed, 0 skipped, faults 20/20 |
+| `.ci/run` (= `make test`) | 2 (`taskset -c 0,1`) | 895abf4 | 10 min 38 s | 14 min 50 s | 168 passed, 3 skipped, faults 20/20 |
+| `make` (full sign-off of both blocks) | 8 | 1e4a15f | 7 min 9 s | 27 min 20 s | sign-off PASS |
+| `make` (full sign-off of both blocks) | 2 (`taskset -c 0,1`) | 1e4a15f | 16 min 26 s | 28 min 43 s | sign-off PASS |
+| `make` (full sign-off of both blocks) | 6 (`taskset -c 2-7`) | f2d258e | 8 min 49 s | 29 min 57 s | sign-off PASS |
+
+`make` rewrites the release record (results/) and the datasheets. Against the committed record:
+cgm_bias agrees to the printed digit (apart from run times and absolute paths); the bandgap's
+extracted view moved by up to 0.2 % between two runs of the same layout (drift 27.98 vs 27.93
+ppm/C, PSRR 50.09 vs 50.08 dB), not yet traced.
+
 ## Using it
 ```
 python -m tigmo --help              # the verbs
