@@ -36,8 +36,8 @@ cgm_bias agrees to the printed digit (apart from run times and absolute paths); 
 extracted view moved by up to 0.2 % between two runs of the same layout (drift 27.98 vs 27.93
 ppm/C, PSRR 50.09 vs 50.08 dB). Traced to Magic's `extresist`: from byte-identical GDS it gives the
 same resistor total and the same node count, but hangs the capacitance on different nodes of the
-RC mesh (16.3 fF on e1.t0 in one run, on e1.t1 in the other); the bias cell's extraction is C only
-on its loop nets and repeats exactly.
+RC mesh (16.3 fF on e1.t0 in one run, on e1.t1 in the other); the bias cell (R only on the RB chain)
+repeated exactly in the same comparison.
 
 ## Using it
 ```
