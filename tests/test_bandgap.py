@@ -102,7 +102,7 @@ def test_check_short_passes(sized, capsys):
     assert out.rstrip().splitlines()[-3:][0].startswith("bandgap: PASS") or "bandgap: PASS" in out
     # the loop-gain curves kept for the datasheet give back each loop's phase margin
     import json
-    import numpy as np
+    from tigmo.bench import pm_from_curve
     d = json.loads((bgcheck.BUILD / "sim.json").read_text())
     chk = json.loads((bgcheck.BUILD / "check.json").read_text())
     pms = {(m["cond"]["loop"], m["cond"]["corner"], m["cond"]["temp"], m["cond"]["vdd"]): m["value"]
@@ -112,10 +112,7 @@ def test_check_short_passes(sized, capsys):
     for key, c in curves.items():
         probe, rest = key.split(" ")
         corner, t, v = rest.split("/")
-        f, db, ph = (np.asarray(c[k]) for k in ("f", "db", "ph"))
-        k = int(np.nonzero((db[:-1] > 0) & (db[1:] <= 0))[0][0])
-        x = db[k] / (db[k] - db[k + 1])
-        pm = 180 + ph[k] + x * (ph[k + 1] - ph[k])
+        pm = pm_from_curve(c["db"], c["ph"])
         assert pm == pytest.approx(pms[(probe, corner, float(t[:-1]), float(v[:-1]))], abs=0.5), key
 
 

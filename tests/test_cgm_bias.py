@@ -11,6 +11,7 @@ import re
 import pytest
 
 from tigmo import TigmoError, hand
+from tigmo.bench import SHORT
 from tigmo.blocks.cgm_bias import check as chk
 from tigmo.blocks.cgm_bias.netlist import instances, netlist, probe
 from tigmo.blocks.cgm_bias.params import Params, Targets
@@ -89,7 +90,7 @@ def test_short_check_prints_every_row_and_its_exit_code(short_check):
     assert measured == {r.id for r in spec.rows} - {"supply"}
     conds = {(m["cond"]["corner"], m["cond"]["temp"], m["cond"]["vdd"]) for m in data["measurements"]
              if m["cond"]["corner"] != "mc"}
-    assert conds == set(chk.SHORT)
+    assert conds == set(SHORT)
     ok = all(r["passed"] for r in rows)
     assert code == (0 if ok else 1)
     for fig in ("gm_rb", "i_bias", "pm", "pf_gain"):
@@ -107,7 +108,7 @@ def test_short_check_passes(short_check):
 def test_loop_curves_agree_with_the_phase_margin(short_check):
     """The loop-gain curves kept for the datasheet (short conditions) give back each condition's
     phase margin: 180 deg + the phase where |T| falls through 0 dB (interpolated)."""
-    import numpy as np
+    from tigmo.bench import pm_from_curve
     _, data = short_check
     curves = json.loads((BUILD / "sim.json").read_text())["extra"]["loop_curve"]
     assert len(curves) == 3
@@ -115,10 +116,7 @@ def test_loop_curves_agree_with_the_phase_margin(short_check):
            for m in data["measurements"] if m["figure"] == "pm"}
     for key, c in curves.items():
         corner, t, v = key.split("/")
-        f, db, ph = (np.asarray(c[k]) for k in ("f", "db", "ph"))
-        k = int(np.nonzero((db[:-1] > 0) & (db[1:] <= 0))[0][0])
-        x = db[k] / (db[k] - db[k + 1])
-        pm = 180 + ph[k] + x * (ph[k + 1] - ph[k])
+        pm = pm_from_curve(c["db"], c["ph"])
         assert pm == pytest.approx(pms[(corner, float(t[:-1]), float(v[:-1]))], abs=0.5), key
 
 

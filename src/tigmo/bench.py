@@ -19,6 +19,19 @@ from tigmo.spec import Spec
 from tigmo.spice import SimError, run_many
 
 SHORT = (("tt", 27.0, 1.8), ("ss", 125.0, 1.62), ("ff", -40.0, 1.98))
+def is_short(corner: str, t: float, v: float) -> bool:
+    """Is (corner, temp, vdd) one of the short plan's conditions (where loop curves are kept)?"""
+    return (corner, float(t), float(v)) in SHORT
+
+
+def pm_from_curve(db, ph) -> float:
+    """Phase margin from a loop-gain curve: 180 deg + the phase where |T| (dB) first falls
+    through 0 dB, interpolated linearly between the two bracketing points."""
+    k = next(i for i in range(len(db) - 1) if db[i] > 0 >= db[i + 1])
+    x = db[k] / (db[k] - db[k + 1])
+    return 180 + ph[k] + x * (ph[k + 1] - ph[k])
+
+
 MC_SEED = 20261216  # every Monte Carlo run's fixed seed
 MC_SHORT, MC_FULL = 30, 300  # samples of the short (CI) and the full (sign-off) plan
 

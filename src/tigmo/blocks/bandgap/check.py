@@ -21,7 +21,7 @@ import time
 from pathlib import Path
 
 from tigmo import TigmoError, bench, hand
-from tigmo.bench import SHORT, histogram_png, mc_stats, tian_control
+from tigmo.bench import histogram_png, is_short, mc_stats, tian_control
 from tigmo.blocks.bandgap.netlist import netlist as render_netlist
 from tigmo.blocks.bandgap.conditions import DRIFT_TEMPS, robust_op
 from tigmo.check import block_main
@@ -45,10 +45,8 @@ class Plan(bench.Plan):
 
 def _short_point(corner: str, pts) -> dict | None:
     """This corner's short-plan condition, if the plan has it: where the loop-gain curve is kept."""
-    for c, t, v in SHORT:
-        if c == corner and (t, v) in [(float(a), float(b)) for a, b in pts]:
-            return dict(t=_fmt(t), v=_fmt(v))
-    return None
+    t, v = next(((t, v) for t, v in pts if is_short(corner, t, v)), (None, None))
+    return dict(t=_fmt(t), v=_fmt(v)) if t is not None else None
 
 
 def _fmt(x: float) -> str:

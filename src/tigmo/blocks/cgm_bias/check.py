@@ -27,7 +27,7 @@ import time
 from pathlib import Path
 
 from tigmo import TigmoError, bench
-from tigmo.bench import SHORT, histogram_png, mc_stats, tian_control
+from tigmo.bench import histogram_png, is_short, mc_stats, tian_control
 from tigmo.blocks.cgm_bias.netlist import instances, probe, with_estimates
 from tigmo.check import block_main
 from tigmo.pdk import NFET, PFET, Pdk
@@ -93,7 +93,7 @@ BENCH_NAMES = ("dc", "loop", "psrr", "startup", "hold", "pfloop", "mc")
 def _curve_key(corner: str, t: float, v: float) -> str:
     """A key for the loop-gain curve kept at the short plan's conditions (the datasheet's plot),
     '' elsewhere (45 curves would bloat sim.json)."""
-    if (corner, float(t), float(v)) not in {(c, float(tt), float(vv)) for c, tt, vv in SHORT}:
+    if not is_short(corner, t, v):
         return ""
     return f"{corner}_{t:g}_{v:g}".replace("-", "m").replace(".", "p")
 
