@@ -63,7 +63,8 @@ Deviations from the reference, each for a measured reason:
   VSG near |Vtp|. Measured, sf/-40 C/1.62 V, zero state held: a fell 10 mV/us (15 nA), s sat at
   vn = 0.51 V, 93 us to start. Now the inverter KP/KN turns s into k = vdd and QK (nMOS, gate k)
   pulls a to vss with the whole supply on its gate; with a below b the amplifier lifts vn itself.
-  Same point: 24.6 us; QS is gone (without it the worst start-up fell from 35.9 to 29.3 us).
+  Same point: 24.6 us (measured with QS still in place); QS was then removed (the worst start-up
+  over the 45 points fell from 35.9 to 29.3 us without it).
 
 ## Supply rejection (PSRR at 1 kHz): what moved I0, and the balance
 
